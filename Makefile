@@ -1,6 +1,6 @@
 # SpreadTrim Bias: build and check.
 #   make            xschem netlists of the leaf cells and the compiled trim logic, into build/
-#   make powerup    the whole-circuit power-up at typical: prints its figures, writes docs/plots/powerup.png
+#   make powerup    the whole-circuit power-up at typical: prints its figures, writes doc/plots/powerup.png
 #   make test       the tests of the benches' own measurements (stand-ins with known answers)
 #   make check      the test command: build, the measurement tests, then `signoff run` on every
 #                   configuration in signoff/
@@ -37,11 +37,16 @@ $(VVP): rtl/stb_ctrl.sv tb/stb_ctrl_cosim.sv | tools
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
 
-powerup: all
-	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || { echo "make: powerup's plot needs matplotlib for $(PYTHON) (pip install matplotlib)" >&2; exit 1; }
+# the plot's Python: the one given, if it has matplotlib, else a venv in build/ that gets it from PyPI
+PLOTPY = $(shell $(PYTHON) -c 'import matplotlib' 2>/dev/null && echo $(PYTHON) || echo build/venv/bin/python)
+build/venv/bin/python:
+	$(PYTHON) -m venv build/venv
+	build/venv/bin/python -m pip install -q matplotlib
+
+powerup: all $(filter build/venv/bin/python,$(PLOTPY))
 	signoff sim signoff/spreadtrim.toml powerup --corner tt
-	@mkdir -p docs/plots
-	$(PYTHON) docs/plots/plot_powerup.py build/signoff/spreadtrim.sim.powerup/spec/powerup/tt/powerup.dat docs/plots/powerup.png
+	@mkdir -p doc/plots
+	$(PLOTPY) doc/plots/plot_powerup.py build/signoff/spreadtrim.sim.powerup/spec/powerup/tt/powerup.dat doc/plots/powerup.png
 
 # the tests of the benches' own measurements, on behavioural stand-ins with known answers
 test: all

@@ -11,18 +11,10 @@
 * the last 1 us less the value before the step), settle_us (after the step, until V(pu) stays within 2% of
 * the change from the final).
 .include $ROOT/spice/stb_analog.spice
-Xdut vdd vddd 0 iout0 iout1 iout2 iout3 pg out out hold trim eq srch c4 c3 c2 c1 c0 comp core_ok stb_analog
+.include $ROOT/bench/dut.inc
 Vdd  vdd  0 {vdd}
 Vddd vddd 0 {vddd}
 .include $ROOT/bench/static_lines.inc
-Vm0 iout0 l0 0
-Vm1 iout1 l1 0
-Vm2 iout2 l2 0
-Vm3 iout3 l3 0
-XL0 l0 l0 0 0 sg13_lv_nmos w=2u l=2u ng=1
-XL1 l1 l1 0 0 sg13_lv_nmos w=2u l=2u ng=1
-XL2 l2 l2 0 0 sg13_lv_nmos w=2u l=2u ng=1
-XL3 l3 l3 0 0 sg13_lv_nmos w=2u l=2u ng=1
 Iinj 0 xdut.xdac.d PULSE(0 1n 2u 1n 1n 1 2)
 .option method=gear reltol=1e-4
 .control

@@ -11,14 +11,7 @@ Ii 0 out DC 0 AC 0
 Vdd  vdd  0 {vdd}
 Vddd vddd 0 {vddd}
 .include $ROOT/bench/static_lines.inc
-Vm0 iout0 l0 0
-Vm1 iout1 l1 0
-Vm2 iout2 l2 0
-Vm3 iout3 l3 0
-XL0 l0 l0 0 0 sg13_lv_nmos w=2u l=2u ng=1
-XL1 l1 l1 0 0 sg13_lv_nmos w=2u l=2u ng=1
-XL2 l2 l2 0 0 sg13_lv_nmos w=2u l=2u ng=1
-XL3 l3 l3 0 0 sg13_lv_nmos w=2u l=2u ng=1
+.include $ROOT/bench/loads.inc
 .option method=gear reltol=1e-4
 .control
 op

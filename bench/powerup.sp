@@ -11,17 +11,8 @@
 Vdd  vdd  0 PWL(0 0 {t0} 0 {t0+tramp} {vdd})
 Vddd vddd 0 PWL(0 0 {t0} 0 {t0+tramp} {vddd})
 
-Xdut vdd vddd 0 iout0 iout1 iout2 iout3 pg out out hold trim eq srch c4 c3 c2 c1 c0 comp core_ok stb_analog
+.include $ROOT/bench/dut.inc
 
-* next stage: diode-connected NMOS through 0 V ammeters
-Vm0 iout0 l0 0
-Vm1 iout1 l1 0
-Vm2 iout2 l2 0
-Vm3 iout3 l3 0
-XL0 l0 l0 0 0 sg13_lv_nmos w=2u l=2u ng=1
-XL1 l1 l1 0 0 sg13_lv_nmos w=2u l=2u ng=1
-XL2 l2 l2 0 0 sg13_lv_nmos w=2u l=2u ng=1
-XL3 l3 l3 0 0 sg13_lv_nmos w=2u l=2u ng=1
 
 * 1 MHz clock and the power-on reset (released as vdd crosses 1.08 V), through 1 kohm, kit buffers on vddd
 Vclk  clks 0 PULSE(0 {vddd} 0.5u 1n 1n 499n 1u)

@@ -7,18 +7,10 @@
 * Figures: m4_final_na, thr_na (replica current where n1 falls through vdd/2), thr_pct (thr over the final),
 * inj_ua (injector current with va2 = 0), inj_off_pa (from kick with va2 = 0.45 V).
 .include $ROOT/spice/stb_analog.spice
-Xdut vdd vddd 0 iout0 iout1 iout2 iout3 pg out out hold trim eq srch c4 c3 c2 c1 c0 comp core_ok stb_analog
+.include $ROOT/bench/dut.inc
 Vdd  vdd  0 {vdd}
 Vddd vddd 0 {vddd}
 .include $ROOT/bench/static_lines.inc
-Vm0 iout0 l0 0
-Vm1 iout1 l1 0
-Vm2 iout2 l2 0
-Vm3 iout3 l3 0
-XL0 l0 l0 0 0 sg13_lv_nmos w=2u l=2u ng=1
-XL1 l1 l1 0 0 sg13_lv_nmos w=2u l=2u ng=1
-XL2 l2 l2 0 0 sg13_lv_nmos w=2u l=2u ng=1
-XL3 l3 l3 0 0 sg13_lv_nmos w=2u l=2u ng=1
 
 * the start-up under test, on a replica of M4
 Xsu2 vdd 0 va2 vdd kick2 n1b stb_startup

@@ -90,7 +90,7 @@ lab(x0 + 1500, y0 - 180, "vdd")
 lab(x0 + 1500, y0 - 120, "d")
 text(x0 + 1540, y0 - 170, "CD: 2 pF cap_cmim on d, the replica loop's dominant pole, well below pu's.\\n"
      "0.15 and 0.5 pF gave a relaxation oscillation of pu (3 to 7 us period) in the whole\\n"
-     "circuit: docs/failures.md. With 2 pF the loop's margin is 70 deg at tt (loop broken at MF's gate,\\n"
+     "circuit: doc/failures.md. With 2 pF the loop's margin is 70 deg at tt (loop broken at MF's gate,\\n"
      "a side run; 0.9 pF gave 38 deg) and a 1 nA step at d overshoots by 0 at every corner (dacloop bench,\\n"
      "CI run). The loop settles ~6 us after the core starts (powerup bench, tt)")
 

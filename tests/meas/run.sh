@@ -25,6 +25,18 @@ EOT
 
 fails=0; runs=0
 declare -A out_of
+# inline the bench's shared parts (bench/*.inc, which may include each other), so that $ROOT in them is replaced too
+inline() {
+  local line
+  while IFS= read -r line || [ -n "$line" ]; do
+    if [[ $line =~ ^\.include\ \$ROOT/(bench/[a-z_]+\.inc)$ ]]; then
+      # a missing part stays an include, which ngspice then fails on
+      if [ -f "$root/${BASH_REMATCH[1]}" ]; then inline < "$root/${BASH_REMATCH[1]}"; else printf '%s\n' "$line"; fi
+    else
+      printf '%s\n' "$line"
+    fi
+  done
+}
 # run BENCH CASE FAKE: the deck's output, cached per (bench, case)
 run() {
   local bench=$1 case=$2 fake=$3 key="$1/$2"
@@ -39,8 +51,9 @@ run() {
     echo ".temp 27"
     echo ".param vdd=1.2 vddd=1.2"
     echo ".include $root/tests/cases/$case.param"
-    sed -e "s#^\.include \$ROOT/spice/stb_analog.spice#.include $root/tests/cases/$fake.spice#" \
-        -e "s#\$ROOT#$root#g" -e '1d' "$root/bench/$bench.sp"
+    inline < "$root/bench/$bench.sp" |
+      sed -e "s#^\.include \$ROOT/spice/stb_analog.spice#.include $root/tests/cases/$fake.spice#" \
+          -e "s#\$ROOT#$root#g" -e '1d'
   } > "$deck"
   grep -q "tests/cases/$fake.spice" "$deck" || { echo "FAIL $key: the deck does not include the macro as expected"; fails=$((fails+1)); out_of[$key]=""; return 0; }
   out_of[$key]=$(cd "$work" && timeout 600 ngspice -b "$deck" 2>&1)

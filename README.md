@@ -75,7 +75,7 @@ Stretch rows are printed and gate nothing. The model, logic and flow rows have n
 `signoff/pending`, as does every part not built.
 
 Beside CI (design review R3, R6, R7 and the second review's case 1; `signoff sim bench/side/side.toml BENCH
---corner C`), recorded in docs/review.md.
+--corner C`), recorded in doc/review.md.
 
 ## What the project needs
 
@@ -88,7 +88,7 @@ Beside CI (design review R3, R6, R7 and the second review's case 1; `signoff sim
 
 ## Commands
 
-    make powerup    # the whole-circuit power-up at typical: prints its figures, writes docs/plots/powerup.png
+    make powerup    # the whole-circuit power-up at typical: prints its figures, writes doc/plots/powerup.png
     make check      # the test command: build from source, the measurement tests, then signoff run on every
                     # configuration in signoff/
 
@@ -109,4 +109,4 @@ trim runs are most of it. With the startup bench added, a third run took 8.2 min
 - `bench/*.sp` the benches (plain ngspice decks), `bench/side/` the runs beside CI
 - `signoff/spreadtrim.toml` the configuration (it includes the locked limits copy), `signoff/pending`
 - `tests/meas/run.sh` and `tests/cases/` the tests of the benches' own measurements
-- `docs/review.md` the review table, `docs/failures.md` the design failures met, `docs/plots/`
+- `doc/review.md` the review table, `doc/failures.md` the design failures met, `doc/plots/`
