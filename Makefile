@@ -1,7 +1,9 @@
 # SpreadTrim Bias: build and check.
 #   make            xschem netlists of the leaf cells and the compiled trim logic, into build/
 #   make powerup    the whole-circuit power-up at typical: prints its figures, writes doc/plots/powerup.png
-#   make test       the tests of the benches' own measurements (stand-ins with known answers)
+#   make test       the tests of the benches' own measurements (stand-ins with known answers) and of
+#                   the layout rule margins (make test-rules)
+#   make rules      the LU.b and wide-line spacing margins of build/gds/stb_core.gds and stb_opamp.gds
 #   make check      the test command: build, the measurement tests, then `signoff run` on every
 #                   configuration in signoff/
 SHELL   := /bin/bash
@@ -14,7 +16,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 VVP      := build/rtl/stb_ctrl.vvp
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists rtl powerup test check tools clean
+.PHONY: all netlists rtl powerup test test-rules rules check tools clean
 all: netlists rtl
 
 tools:
@@ -49,8 +51,20 @@ powerup: all $(filter build/venv/bin/python,$(PLOTPY))
 	$(PLOTPY) doc/plots/plot_powerup.py build/signoff/spreadtrim.sim.powerup/spec/powerup/tt/powerup.dat doc/plots/powerup.png
 
 # the tests of the benches' own measurements, on behavioural stand-ins with known answers
-test: all
+test: all test-rules
 	bash tests/meas/run.sh
+
+# the layout rule margins need a Python with the klayout module
+KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
+LAYOUTS    := stb_core stb_opamp
+
+test-rules:
+	KLAYOUT_PY=$(KLAYOUT_PY) bash tests/rules/run.sh
+
+rules:
+	@rc=0; for c in $(LAYOUTS); do \
+	  echo "== $$c"; $(KLAYOUT_PY) layout/rule_margins.py build/gds/$$c.gds $$c || rc=1; \
+	done; exit $$rc
 
 check: test
 	@test -n "$(CONFIGS)" || { echo "make: no configuration in signoff/" >&2; exit 1; }
