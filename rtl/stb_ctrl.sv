@@ -2,7 +2,9 @@
 //
 // After reset it waits for the core to run, holds the mirror gate (hold), turns the loop's op-amp into a
 // comparator (trim), finds the op-amp's offset trim code by a 5-bit successive-approximation search, closes
-// the loop without a kick, waits for the core to settle and raises valid.
+// the loop without a kick, waits for the core to settle and raises valid. Each trial takes three cycles: eq is
+// high from the trial's edge to the next falling edge only (x and y shorted for half a cycle), and comp is
+// sampled on the third rising edge, where the next trial is set.
 //
 // DAC convention (stb_trimdac): code c puts c units on tp and 31 - c on tn; the search unit joins tn while
 // srch = 1. The DAC's zero, and the reset state, is code 16 with srch = 1. With the search unit in, a trial
@@ -22,20 +24,20 @@ module stb_ctrl (
     input  logic       core_ok,   // start-up sense: high while M4 conducts; asynchronous to clk
     output logic       hold,      // 1: S_loop open, pg held on C_hold
     output logic       trim,      // 1: comparator mode (Cc out, both inputs on va)
-    output logic       eq,        // 1: first-stage outputs shorted (first cycle of each trial)
+    output logic       eq,        // 1: first-stage outputs shorted (first half cycle of each trial)
     output logic       srch,      // 1: search unit in (half an LSB)
     output logic [4:0] code,      // trim code
     output logic       valid      // bias outputs valid
 );
     localparam logic [4:0] CODE_ZERO = 5'd16;  // the DAC's zero with srch = 1
-    localparam int WAIT_CYCLES   = 8;          // core_ok high this long before the search starts (the loop settles
-                                               // to ~0.3%, so that the held pg gives the DAC its final current)
-    localparam int SETTLE_CYCLES = 5;          // core_ok high this long after closing before valid
+    localparam int WAIT_CYCLES   = 4;          // core_ok high this long before the hold (the loop settles to ~0.1%,
+                                               // so that the held pg gives the DAC its final current)
+    localparam int SETTLE_CYCLES = 2;          // core_ok high this long after closing before valid
     localparam int RESETTLE_CYCLES = 16;       // the same after a stall in VALID: the core restarts from zero
                                                // and its outputs take up to 16 us to come within 1%
 
     typedef enum logic [2:0] {
-        S_WAIT, S_HOLD, S_SHORT, S_SAR, S_CLOSE1, S_CLOSE2, S_SETTLE, S_VALID
+        S_WAIT, S_HOLD, S_SAR, S_CLOSE1, S_CLOSE2, S_SETTLE, S_VALID
     } state_t;
 
     state_t     state;
@@ -43,11 +45,20 @@ module stb_ctrl (
     logic       ok;
     logic [3:0] count;        // WAIT and SETTLE counter
     logic [2:0] bitk;         // bit under trial
-    logic       phase;        // 0: eq cycle of a trial, 1: decision cycle
+    logic [1:0] phase;        // 0: eq cycle of a trial, 1 and 2: decision cycles
     logic       been_valid;   // VALID was reached since reset
     logic       retried;      // the railed-code retry is used
+    logic       eq_q;         // eq for the whole first cycle of a trial
+    logic       eq_late;      // eq_q half a cycle later
 
     assign ok = ok_sync[1];
+
+    // eq ends on the falling edge: eq_q and eq_late never change together, so eq has no glitch
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) eq_late <= 1'b0;
+        else        eq_late <= eq_q;
+    end
+    assign eq = eq_q & ~eq_late;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) ok_sync <= 2'b00;
@@ -59,7 +70,7 @@ module stb_ctrl (
         state <= S_WAIT;
         hold  <= 1'b0;
         trim  <= 1'b0;
-        eq    <= 1'b0;
+        eq_q    <= 1'b0;
         srch  <= 1'b1;
         code  <= CODE_ZERO;
         valid <= 1'b0;
@@ -70,7 +81,7 @@ module stb_ctrl (
         if (!rst_n) begin
             restart();
             bitk       <= 3'd4;
-            phase      <= 1'b0;
+            phase      <= 2'd0;
             been_valid <= 1'b0;
             retried    <= 1'b0;
         end else if (!ok && !been_valid && state != S_WAIT) begin
@@ -87,21 +98,18 @@ module stb_ctrl (
                     end else count <= count + 4'd1;
                 end
                 S_HOLD: begin
+                    // first trial, bit 4, which the reset code already holds
                     trim  <= 1'b1;
-                    state <= S_SHORT;
-                end
-                S_SHORT: begin
-                    // first trial: bit 4, which the reset code already holds
                     code  <= CODE_ZERO;
                     bitk  <= 3'd4;
-                    eq    <= 1'b1;
-                    phase <= 1'b0;
+                    eq_q    <= 1'b1;
+                    phase <= 2'd0;
                     state <= S_SAR;
                 end
                 S_SAR: begin
-                    if (!phase) begin
-                        eq    <= 1'b0;
-                        phase <= 1'b1;
+                    if (phase != 2'd2) begin
+                        eq_q    <= 1'b0;
+                        phase <= phase + 2'd1;
                     end else begin
                         // decision on bit k; comp = 1 means out low: trial too high, clear the bit
                         if (comp) code[bitk] <= 1'b0;
@@ -110,8 +118,8 @@ module stb_ctrl (
                         end else begin
                             code[bitk - 3'd1] <= 1'b1;
                             bitk  <= bitk - 3'd1;
-                            eq    <= 1'b1;
-                            phase <= 1'b0;
+                            eq_q    <= 1'b1;
+                            phase <= 2'd0;
                         end
                     end
                 end

@@ -30,7 +30,7 @@ C {lab_pin.sym} 20 30 0 0 {name=l3 lab=pb}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
 T {MPB: the pb diode, W=2u L=4u exactly (the DAC copies this unit);
 the core's MP sinks ipt (0.40 to 0.80 uA) from it} 40 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MT l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MT l=4u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=vdd}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=pb}
 C {lab_pin.sym} 420 30 0 0 {name=l7 lab=tc}
@@ -38,20 +38,20 @@ C {lab_pin.sym} 420 0 0 0 {name=l8 lab=vdd}
 T {MT: own tail, a copy of MPB (1 x ipt); with the DAC's 0.61 to 0.74 uA the pair
 carries 1.01 to 1.55 uA (ss_cold to ff_hot); VSD 0.33 V at ss_cold under tc
 (op of the loop deck at each corner, a side run)} 440 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 200 0 0 {name=RS1 w=0.5u l=46.0u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 200 0 0 {name=RS1 w=1u l=90.3u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 170 0 0 {name=l9 lab=tc}
 C {lab_pin.sym} 400 230 0 0 {name=l10 lab=tp}
-C {sg13g2_pr/rppd.sym} 600 200 0 0 {name=RS2 w=0.5u l=46.0u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 200 0 0 {name=RS2 w=1u l=90.3u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 170 0 0 {name=l11 lab=tc}
 C {lab_pin.sym} 600 230 0 0 {name=l12 lab=tn}
 T {RS1, RS2: Rs = rppd w=0.5u l=46.0u (~24 kohm typ): the DAC's LSB is 2 Rs Iu;
 l set with the DAC's bias so that the LSB sits at 0.982 / 0.989 / 0.995 mV (tt / ss_cold / ff_hot; dac bench, CI run)} 640 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 400 0 0 {name=M1 l=2u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 400 0 0 {name=M1 l=3u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 370 0 0 {name=l13 lab=tp}
 C {lab_pin.sym} 380 400 0 0 {name=l14 lab=inp}
 C {lab_pin.sym} 420 430 0 0 {name=l15 lab=x}
 C {lab_pin.sym} 420 400 0 0 {name=l16 lab=tp}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 400 0 0 {name=M2 l=2u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 400 0 0 {name=M2 l=3u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 370 0 0 {name=l17 lab=tn}
 C {lab_pin.sym} 580 400 0 0 {name=l18 lab=inn}
 C {lab_pin.sym} 620 430 0 0 {name=l19 lab=y}
@@ -60,20 +60,32 @@ T {M1, M2: input pair, W=10u L=2u (20 um2, sigma 0.5 mV), gm/id 19 to 29:
 weak inversion; each in its own n-well tied to its source (tp, tn): the DAC's
 injection then refers to the input as V(tp) - V(tn) with no body-effect factor,
 so the LSB is 2 RS Iu at every corner} 660 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=M4 l=8u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=M4 l=8u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 570 0 0 {name=l21 lab=x}
 C {lab_pin.sym} 380 600 0 0 {name=l22 lab=y}
-C {lab_pin.sym} 420 630 0 0 {name=l23 lab=vss}
+C {lab_pin.sym} 420 630 0 0 {name=l23 lab=s4}
 C {lab_pin.sym} 420 600 0 0 {name=l24 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=M3 l=8u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=M3 l=8u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 570 0 0 {name=l25 lab=y}
 C {lab_pin.sym} 580 600 0 0 {name=l26 lab=y}
-C {lab_pin.sym} 620 630 0 0 {name=l27 lab=vss}
+C {lab_pin.sym} 620 630 0 0 {name=l27 lab=s3}
 C {lab_pin.sym} 620 600 0 0 {name=l28 lab=vss}
 T {M3, M4: mirror load, W=4u L=8u (was 1u: with the pair's wells on their sources, x and y at 0.35 V
 left the pair 0.13 V of VSD at ff_hot, and the DAC's steps grew 3% across the codes; 4x W lowers
 VGS by ~50 mV, and the steps are equal to 0.2%, dac bench ff_hot). Their VT sigma (0.7 mV) adds
 ~0.5 mV at the input; the first stage's gain is 30.9 dB at tt (loop deck with V(x) saved, a side run)} 660 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 760 0 0 {name=RL4 w=1u l=154u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 730 0 0 {name=l91 lab=s4}
+C {lab_pin.sym} 400 790 0 0 {name=l92 lab=vss}
+C {sg13g2_pr/rppd.sym} 600 760 0 0 {name=RL3 w=1u l=154u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 730 0 0 {name=l93 lab=s3}
+C {lab_pin.sym} 600 790 0 0 {name=l94 lab=vss}
+C {sg13g2_pr/rppd.sym} 1400 660 0 0 {name=R6 w=1u l=230u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1400 630 0 0 {name=l95 lab=s6}
+C {lab_pin.sym} 1400 690 0 0 {name=l96 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 800 200 0 0 {name=CTC model=cap_cmim w=18.3u l=18.3u m=1 spiceprefix=X}
+C {lab_pin.sym} 800 170 0 0 {name=l97 lab=tc}
+C {lab_pin.sym} 800 230 0 0 {name=l98 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 400 0 0 {name=MEQ l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 370 0 0 {name=l29 lab=x}
 C {lab_pin.sym} 980 400 0 0 {name=l30 lab=eq}
@@ -81,15 +93,15 @@ C {lab_pin.sym} 1020 430 0 0 {name=l31 lab=y}
 C {lab_pin.sym} 1020 400 0 0 {name=l32 lab=vss}
 T {MEQ: eq switch x to y, near minimum size
 for the least charge on x when eq falls} 1060 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 600 0 0 {name=M6 l=3u w=3.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 600 0 0 {name=M6 l=8u w=6.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 570 0 0 {name=l33 lab=m6}
 C {lab_pin.sym} 1380 600 0 0 {name=l34 lab=x}
-C {lab_pin.sym} 1420 630 0 0 {name=l35 lab=vss}
+C {lab_pin.sym} 1420 630 0 0 {name=l35 lab=s6}
 C {lab_pin.sym} 1420 600 0 0 {name=l36 lab=vss}
 T {M6: second stage, W=3.3u L=3u: at x = y (eq) it sinks M7's current, so that the systematic offset
 is under 0.06 mV and out leaves eq near mid-rail (r3_comparator beside CI: 2.8u left out at the top
 rail and -0.31 mV; 3.4u the bottom and +0.08 mV). L=3u tracks the L=8u mirror over the corners} 1460 600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 400 0 0 {name=M6C l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 400 0 0 {name=M6C l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 370 0 0 {name=l37 lab=out}
 C {lab_pin.sym} 1380 400 0 0 {name=l38 lab=tc}
 C {lab_pin.sym} 1420 430 0 0 {name=l39 lab=m6}
@@ -104,13 +116,11 @@ C {lab_pin.sym} 1420 0 0 0 {name=l44 lab=vdd}
 T {M7: second-stage load, W/L = 1 against MPB's 0.5 (~1.7 x ipt). Small (4 um2) because its
 gate loads pb: with the DAC's gates, pb's pole (gm(MPB) / C(pb)) stays near 2 MHz, above the
 loop crossover; the cascode M7C supplies the output resistance} 1460 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 200 0 0 {name=M7C l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 200 0 0 {name=M7C l=2u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 170 0 0 {name=l45 lab=n7}
 C {lab_pin.sym} 1380 200 0 0 {name=l46 lab=pb}
 C {lab_pin.sym} 1420 230 0 0 {name=l47 lab=out}
 C {lab_pin.sym} 1420 200 0 0 {name=l48 lab=vdd}
-T {M7C: cascode with its gate on pb itself, W/L = 8 (weak inversion, VSG below MPB's by
-~0.1 V, so M7 keeps 0.1 to 0.2 V): second-stage gain 49 to 55 dB, no extra bias branch} 1460 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 700 0 0 {name=MS1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 670 0 0 {name=l61 lab=x}
 C {lab_pin.sym} 980 700 0 0 {name=l62 lab=trimb}
