@@ -160,9 +160,9 @@ expect dacloop meas_loop_b fake_loop overshoot_pct 16.303 0.05
 expect dacloop meas_loop_b fake_loop step_mv -2.0 0.002
 expect dacloop meas_loop_b fake_loop settle_us 6.4275 0.02
 mustfail dacloop meas_loop_dead fake_loop overshoot_pct
-# powerup: the logic runs for real (Icarus); rst_n rises at 10.0 us, valid 28.5 us later (the RTL's count: 2 sync +
-# 8 WAIT + HOLD + SHORT + 10 SAR + 2 CLOSE + 5 SETTLE cycles, on the edges of a clock that starts at 0.5 us)
-expect powerup meas_tran_a fake_tran t_valid_us 28.5 0.05
+# powerup: the logic runs for real (Icarus); rst_n rises at 10.0 us, valid 25.5 us later (the RTL's count: 2 sync +
+# 4 WAIT + HOLD + 15 SAR + 2 CLOSE + 2 SETTLE cycles, on the edges of a clock that starts at 0.5 us)
+expect powerup meas_tran_a fake_tran t_valid_us 25.5 0.05
 expect powerup meas_tran_a fake_tran t_settle_us 13.149 0.05
 expect powerup meas_tran_a fake_tran iout_ua#1 1.0 0.001
 expect powerup meas_tran_a fake_tran iout_ua#4 1.0 0.001
@@ -210,6 +210,14 @@ expect startup meas_core_b fake_core thr_pct 35.064 0.03
 expect startup meas_core_b fake_core inj_ua 1.5 0.001
 expect startup meas_core_b fake_core inj_off_pa 0.5 0.01
 mustfail startup meas_core_dead fake_core thr_pct
+# noise: the input-referred thermal noise of RN over 10 kHz to 200 kHz at 27 C, sqrt(4 k T RN (200k - 10k)),
+# and its density at 1 kHz, sqrt(4 k T RN); three times the total in mV
+expect noise meas_noise_a fake_noise vn_rms_uv 17.747 0.09
+expect noise meas_noise_a fake_noise vn3_mv 0.053240 0.0003
+expect noise meas_noise_a fake_noise vn_1k_nv 40.714 0.05
+expect noise meas_noise_b fake_noise vn_rms_uv 35.493 0.18
+expect noise meas_noise_b fake_noise vn_1k_nv 81.428 0.1
+mustfail noise meas_noise_dead fake_noise vn_rms_uv
 CASES
 
 echo "$runs deck runs, $fails failures"

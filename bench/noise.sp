@@ -1,9 +1,10 @@
-* noise (beside CI, second review case 1): the comparator's input-referred noise, from .noise (ngspice has no
-* noise in transient, so this is an estimate). The op-amp and DAC copy of the dac bench, at the trim's bias, with
-* the bench servo holding its output near pg at DC; Vin in series with the + input carries the ac signal.
-* In trim mode (Cc out) the input noise is integrated from 7 kHz to 0.5 MHz (a 1 us decision after 1 us of eq).
-* Figures: vn_rms_uv (integrated input-referred noise), vn_1k_nv, vn_100k_nv (density, nV/rtHz),
-* vn3_plus_half_lsb_mv (3 sigma of noise plus the 0.49 mV half LSB, against the 0.6 mV limit).
+* noise: the trim comparator's input-referred noise, from .noise at the trim's bias (ngspice's transient is
+* silent, so this is an estimate). The op-amp and DAC copy of the dac bench, in trim mode (Cc on y) at code 16,
+* with a slow bench servo that holds its output near pg at DC and leaves the band open; Vin in series with the
+* + input carries the ac signal. The band is that of one decision: from 10 kHz, below which the noise changes
+* little over the 15 us search and the code absorbs it like an offset, to 200 kHz, the noise bandwidth 1/(2T) of
+* the 2.5 us over which the comparator integrates its input after eq.
+* Figures: vn_rms_uv (integrated, 10 kHz to 200 kHz), vn3_mv (three times that), vn_1k_nv, vn_100k_nv (density).
 .include $ROOT/spice/stb_analog.spice
 
 Vdd  vdd  0 {vdd}
@@ -38,14 +39,19 @@ let vn_1k_nv = vn[0]*1e9
 let vn_100k_nv = vn[40]*1e9
 set s1 = $&vn_1k_nv
 set s2 = $&vn_100k_nv
-* the integral over the decision band: the totals of a noise run over that band alone
-noise v(oa2) Vin dec 20 7k 500k
+* the integral over the decision's band: the totals of a noise run over that band alone
+noise v(oa2) Vin dec 20 10k 200k
 setplot noise4
 let vn_rms_uv = inoise_total*1e6
-let vn3_plus_half_lsb_mv = 3*inoise_total*1e3 + 0.49
+let vn3_mv = 3*inoise_total*1e3
 echo "vn_1k_nv = $s1"
 echo "vn_100k_nv = $s2"
-echo "vn_rms_uv = $&vn_rms_uv"
-echo "vn3_plus_half_lsb_mv = $&vn3_plus_half_lsb_mv"
+* an op-amp with no gain refers nothing to its input: that is no answer, not a zero
+if vn_rms_uv gt 0
+  echo "vn_rms_uv = $&vn_rms_uv"
+  echo "vn3_mv = $&vn3_mv"
+else
+  echo "noise: error: no input-referred noise (the copy has no gain from its input)"
+end
 .endc
 .end
