@@ -1,7 +1,7 @@
 * startup: the start-up's threshold against M4's final current (it must let go only when M4 carries >= 5% of
 * its final current), its injector current, and the injector's leakage once off.
 * The macro runs closed loop at the DAC's zero (bench/static_lines.inc) and gives M4's final current (its PSP
-* device's ids). A second stb_startup, with a replica of M4 (W = L = 1u, diode) on its sense gate va2, has va2
+* device's ids). A second stb_startup, with a replica of M4 (W = 3u, L = 6u, diode) on its sense gate va2, has va2
 * swept from 0 to 0.45 V; its pg is held at vdd, so its tracking part MR is off and the threshold read is the
 * lower bound (MR adds 1.2 to 1.6% of the branch current once the core runs). kick is held at 0.6 V.
 * Figures: m4_final_na, thr_na (replica current where n1 falls through vdd/2), thr_pct (thr over the final),
@@ -16,7 +16,7 @@ Vddd vddd 0 {vddd}
 Xsu2 vdd 0 va2 vdd kick2 n1b stb_startup
 Vva2 va2 0 0
 Vr   va2 dr 0
-XR4  dr va2 0 0 sg13_lv_nmos w=1u l=1u ng=1
+XR4  dr va2 0 0 sg13_lv_nmos w=3u l=6u ng=1
 Vk   kick2 0 0.6
 Xw_n1b n1b 0 cparasitic c=3f
 .option method=gear reltol=1e-4

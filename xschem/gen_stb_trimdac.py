@@ -54,31 +54,33 @@ text(-400, 300,
      "Code c: c units to tp and 31 - c to tn; one step moves one unit across: LSB = 2 RS Iu.\\n"
      "Search unit U31: to tn (the side with 31 - c units) while srch = 1, to tc (no shift) when srch = 0.\\n"
      "DAC zero: code 16 with srch = 1, 16 units on each side.\\n"
-     "Iu 19 / 21 / 23 nA (ss_cold / tt / ff_hot), from a copy of the core current (~10/11) and of the\\n"
-     "PTAT ipt (~1/11), both ~ V / R(rppd), so that with RS (rppd) the LSB keeps within 1.3% over the\\n"
-     "corners: 0.982 / 0.989 / 0.995 mV at tt / ss_cold / ff_hot (dac bench, CI run). Currents here and\\n"
-     "below: op of the loop deck at each corner, a side run.")
+     "Iu 19.2 / 20.8 / 23.0 nA (ss_cold / tt / ff_hot), from a copy of the core current (~8/9) and of the\\n"
+     "PTAT ipt (~1/9), both ~ V / R(rppd), so that with RS (rppd) the LSB keeps within 0.7% over the\\n"
+     "corners: 0.980 / 0.987 / 0.983 mV at tt / ss_cold / ff_hot (dac bench, CI run). Currents here and\\n"
+     "below: op of the macro in run mode at the DAC's zero at each corner, a side run.")
 
 # ---- bias: copies of the core current and of the PTAT ipt, 2/35 of it into a replica loop ----
 x0, y0 = 0, -300
 mos("p", "MRA", x0, y0, "nra", "pg", "vdd", "vdd", "8u", "4u")
 text(x0 + 40, y0 - 60, "MRA, MRC: an exact copy of the core's mirror unit and its cascode (1 uA, zero TC)")
 mos("p", "MRC", x0, y0 + 100, "nr", "vcp", "nra", "vdd", "8u", "1u")
-mos("p", "MPT", x0 - 300, y0, "nr", "pb", "vdd", "vdd", "0.8u", "10u")
-text(x0 - 700, y0 - 90, "MPT: on the op-amp's pb diode (2u/4u): 0.07 / 0.10 / 0.15 uA PTAT (ipt = dV/R1).\\n"
+mos("p", "MPT", x0 - 300, y0, "nr", "pb", "vdd", "vdd", "1.4u", "10u")
+text(x0 - 700, y0 - 90, "MPT: on the op-amp's pb diode (2u/4u): 0.10 / 0.13 / 0.18 uA PTAT (ipt = dV/R1).\\n"
      "With RS (rppd) it adds a part of the LSB that goes as T and not with the\\n"
-     "diodes' VGS; its share (~1/11 at tt, set with the dac bench) brings the LSB at ss_cold and ff_hot together")
-mos("n", "MND", x0, y0 + 200, "nr", "nr", "vss", "vss", "35u", "8u", ng=35)
-text(x0 + 40, y0 + 170, "MND: 35 fingers of 1u/8u, diode; MNM (2) and MNB (64) copy it in equal fingers,\\n"
-     "which keep the ratios over process; L = 8u for low DIBL")
-mos("n", "MNM", x0 + 300, y0 + 200, "d", "nr", "vss", "vss", "2u", "8u", ng=2)
-mos("n", "MNB", x0 + 600, y0 + 200, "pu", "nr", "vss", "vss", "64u", "8u", ng=64)
-text(x0 + 640, y0 + 170, "MNB: 2.2 to 2.8 uA pull-down of pu under the follower MF: pu (~18 pF of unit gates)\\n"
+     "diodes' VGS; its share (~1/9 at tt, set with the dac bench) brings the LSB at ss_cold and ff_hot together")
+mos("n", "MND", x0, y0 + 200, "nr", "nr", "vss", "vss", "33u", "16u", ng=33)
+text(x0 + 40, y0 + 170, "MND: 33 fingers of 1u/16u, diode; MNM (2) and MNB (64) copy it in equal fingers,\\n"
+     "which keep the ratios over process. L = 16u so that MND's VDS (its VGS) stays above 4 Ut: 4.8 Ut at\\n"
+     "ff_hot (3.8 Ut at 8u), and MNM's DIBL gain over MND is 1.15 to 1.27 over the corners and crossings\\n"
+     "(1.25 to 1.43 at 8u). 33 rather than 35 fingers sets Iref for the LSB window")
+mos("n", "MNM", x0 + 300, y0 + 200, "d", "nr", "vss", "vss", "2u", "16u", ng=2)
+mos("n", "MNB", x0 + 600, y0 + 200, "pu", "nr", "vss", "vss", "64u", "16u", ng=64)
+text(x0 + 640, y0 + 170, "MNB: 2.3 to 2.8 uA pull-down of pu under the follower MF: pu (~18 pF of unit gates)\\n"
      "slews down at 0.12 V/us at power-up; MF's 1/gm puts pu's pole near 3 Mrad/s")
 mos("n", "MF", x0 + 600, y0, "vdd", "d", "pu", "vss", "20u", "0.5u", ng=2)
 text(x0 + 640, y0 - 30, "MF: NMOS follower from d drives pu (the units' gates): the replica loop\\n"
-     f"sets pu so that the {NREP} replicas carry MNM's Iref: 83 nA at tt, 2/35 of MND's 1.10 uA and 32% more\\n"
-     "by DIBL (d ~ 0.9 V against nr ~ 0.2 V; the LSB is set with RS around it). W/L = 40 in weak inversion:\\n"
+     f"sets pu so that the {NREP} replicas carry MNM's Iref: 83 nA at tt, 2/33 of MND's 1.13 uA and 21% more\\n"
+     "by DIBL (d ~ 0.9 V against nr ~ 0.22 V; the LSB is set with RS around it). W/L = 40 in weak inversion:\\n"
      "VGS 0.13 to 0.29 V with body effect, so d = pu + VGS leaves the replicas ~0.3 V of VSD")
 for i in range(NREP):
     mos("p", f"MR{i + 1}", x0 + 300 + 250 * i, y0 - 200, f"r{i + 1}", "pu", "vdd", "vdd", UNIT_W, UNIT_L)
@@ -100,7 +102,7 @@ u = 0
 x, y = 0, 700
 text(0, 620, f"U0..U31: unit current sources W = {UNIT_W}, L = {UNIT_L}, gate pu: near strong inversion\\n"
      "(gm/Id ~ 9 /V), sigma(Id) ~ 0.25% from Avt 2.2 mV.um over 64 um2; VSD sat ~ 0.2 V,\\n"
-     "and at ss_cold tp sits at 0.74 V, leaving the units 0.33 V of VSD")
+     "and at ss_cold tp sits at 0.69 V, leaving the units 0.39 V of VSD")
 for bit, n in groups:
     for k in range(n):
         mos("p", f"MU{u}", x + 160 * (u % 16), y + 200 * (u // 16), f"g{bit}", "pu", "vdd", "vdd",

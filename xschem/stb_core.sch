@@ -21,7 +21,9 @@ C {lab_pin.sym} 20 30 0 0 {name=l3 lab=ma}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
 T {MA, MB: the mirror unit of all six 1 uA copies (core and four outputs).
 W/L = 2 at L = 4u: VSD for 95% current 0.11 V at ss_cold, so the unit fits
-under its cascode at 1.08 V; 32 um2 gives sigma(VT) 0.39 mV} 40 -60 0 0 0.2 0.2 {}
+under its cascode at 1.08 V; 32 um2 gives sigma(VT) 0.39 mV.
+With the larger diodes their mismatch sets most of the outputs' spread: a 1 mV
+offset on MB moves every output by 3.4%, on MA by -1.9% (tt, side run)} 40 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 100 0 0 {name=MAc l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 70 0 0 {name=l5 lab=ma}
 C {lab_pin.sym} -20 100 0 0 {name=l6 lab=vcp}
@@ -39,86 +41,95 @@ C {lab_pin.sym} 420 70 0 0 {name=l13 lab=mb}
 C {lab_pin.sym} 380 100 0 0 {name=l14 lab=vcp}
 C {lab_pin.sym} 420 130 0 0 {name=l15 lab=vb}
 C {lab_pin.sym} 420 100 0 0 {name=l16 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M4 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M4 l=6u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=l17 lab=va}
 C {lab_pin.sym} -20 300 0 0 {name=l18 lab=va}
 C {lab_pin.sym} 20 330 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 20 300 0 0 {name=l20 lab=vss}
-T {M4: one unit, W = L = 1u. A wider unit (IC <= 0.1) puts VGS under 0.1 V at ff_hot,
-where the diode's own VDS falls below 4 Ut; at W/L = 1 M4 sits at IC ~ 0.6 and
-M5 (8 units) at IC ~ 0.08, VGS(M4) 0.19 V (ff_hot) to 0.32 V (ss_cold).
-Chosen by a sweep of unit size for the least box drift at the three corners} -330 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 120 300 0 0 {name=R2a w=0.5u l=880u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {M4: one unit, W = 3u, L = 6u (18 um2): sigma(VGS4 - VGS5) = 0.98 mV, a quarter of the
+1u x 1u unit's. W/L = 0.5 because the kit's VT at L >= 4u is ~50 mV below that at 1u:
+W = L = 4u put VGS(M4) at 0.215 V (tt) and M5 at 65 mV (ff_hot), and no R1, R2 gave
+less than ~200 ppm/C of box drift there. Smaller W/L (2u x 10u, 2u x 16u) pulls the
+corners' zero-TC points apart (110 to 130 ppm/C). VGS(M4) = 0.279 / 0.238 / 0.185 V
+at ss_cold / tt / ff_hot} -330 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 120 300 0 0 {name=R2a w=0.5u l=731.25u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 120 270 0 0 {name=l21 lab=va}
 C {lab_pin.sym} 120 330 0 0 {name=l22 lab=vss}
-T {R2a, R2b: 452 kohm rppd, the CTAT term VGS/R2 (~0.6 uA);
-R1/R2 = 0.415 is the zero-TC balance (the same rppd type, so the ratio tracks)} 140 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 300 0 0 {name=R2b w=0.5u l=880u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {R2a, R2b: 376 kohm rppd, 13 segments of 56.25u each; the CTAT term VGS/R2 (0.64 uA at tt).
+R1/R2 = 0.615 is the zero-TC balance, from a sweep of R1 with R2 set for 1 uA at tt:
+box drift 35 / 35 / 91 ppm/C at tt / ss_cold / ff_hot (drift bench, CI corners)} 140 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 520 300 0 0 {name=R2b w=0.5u l=731.25u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 270 0 0 {name=l23 lab=vb}
 C {lab_pin.sym} 520 330 0 0 {name=l24 lab=vss}
-C {sg13g2_pr/rppd.sym} 400 220 0 0 {name=R1 w=0.5u l=365u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 220 0 0 {name=R1 w=0.5u l=450u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 190 0 0 {name=l25 lab=vb}
 C {lab_pin.sym} 400 250 0 0 {name=l26 lab=n5}
-T {R1: 188 kohm rppd; carries dV ~ 80 mV for the PTAT term (~0.42 uA at 27 C)} 420 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 420 0 0 {name=M5a l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {R1: 231 kohm rppd, 8 segments of 56.25u; carries dV = 82 mV, the PTAT term (0.36 uA at tt)} 420 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 420 0 0 {name=M5a l=6u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 390 0 0 {name=l27 lab=n5}
 C {lab_pin.sym} 280 420 0 0 {name=l28 lab=n5}
 C {lab_pin.sym} 320 450 0 0 {name=l29 lab=vss}
 C {lab_pin.sym} 320 420 0 0 {name=l30 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 420 0 0 {name=M5b l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 420 0 0 {name=M5b l=6u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 390 0 0 {name=l31 lab=n5}
 C {lab_pin.sym} 380 420 0 0 {name=l32 lab=n5}
 C {lab_pin.sym} 420 450 0 0 {name=l33 lab=vss}
 C {lab_pin.sym} 420 420 0 0 {name=l34 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 420 0 0 {name=M5c l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 420 0 0 {name=M5c l=6u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 390 0 0 {name=l35 lab=n5}
 C {lab_pin.sym} 480 420 0 0 {name=l36 lab=n5}
 C {lab_pin.sym} 520 450 0 0 {name=l37 lab=vss}
 C {lab_pin.sym} 520 420 0 0 {name=l38 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 420 0 0 {name=M5d l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 420 0 0 {name=M5d l=6u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 390 0 0 {name=l39 lab=n5}
 C {lab_pin.sym} 580 420 0 0 {name=l40 lab=n5}
 C {lab_pin.sym} 620 450 0 0 {name=l41 lab=vss}
 C {lab_pin.sym} 620 420 0 0 {name=l42 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 520 0 0 {name=M5e l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 520 0 0 {name=M5e l=6u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 490 0 0 {name=l43 lab=n5}
 C {lab_pin.sym} 280 520 0 0 {name=l44 lab=n5}
 C {lab_pin.sym} 320 550 0 0 {name=l45 lab=vss}
 C {lab_pin.sym} 320 520 0 0 {name=l46 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 520 0 0 {name=M5f l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 520 0 0 {name=M5f l=6u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 490 0 0 {name=l47 lab=n5}
 C {lab_pin.sym} 380 520 0 0 {name=l48 lab=n5}
 C {lab_pin.sym} 420 550 0 0 {name=l49 lab=vss}
 C {lab_pin.sym} 420 520 0 0 {name=l50 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 520 0 0 {name=M5g l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 520 0 0 {name=M5g l=6u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 490 0 0 {name=l51 lab=n5}
 C {lab_pin.sym} 480 520 0 0 {name=l52 lab=n5}
 C {lab_pin.sym} 520 550 0 0 {name=l53 lab=vss}
 C {lab_pin.sym} 520 520 0 0 {name=l54 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 520 0 0 {name=M5h l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 520 0 0 {name=M5h l=6u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 490 0 0 {name=l55 lab=n5}
 C {lab_pin.sym} 580 520 0 0 {name=l56 lab=n5}
 C {lab_pin.sym} 620 550 0 0 {name=l57 lab=vss}
 C {lab_pin.sym} 620 520 0 0 {name=l58 lab=vss}
 T {M5a..h: K = 8 units identical to M4, repeated (no m=) so that each draws its own
-mismatch and the layout can place them around M4 as a common centroid} 300 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=MP l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+mismatch and the layout can place them around M4 as a common centroid.
+Note that M5's VDS is its VGS: 206 / 156 / 85 mV at ss_cold / tt / ff_hot, only 2.75 Ut at ff_hot,
+where one unit carries 11.7% less than at VDS = VGS(M4) (5.7% at tt) and the outputs bend down by
+0.6% above 60 C. Sizing cannot lift it: W/L = 1/8 still gives 110 mV at ff_hot, and M4 then sits
+near strong inversion with the corners' drift further apart} 300 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=MP l=6u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 270 0 0 {name=l59 lab=ipt}
 C {lab_pin.sym} 780 300 0 0 {name=l60 lab=va}
 C {lab_pin.sym} 820 330 0 0 {name=l61 lab=vss}
 C {lab_pin.sym} 820 300 0 0 {name=l62 lab=vss}
-T {MP: a unit on gate va, matched to M4, so it sinks the PTAT current ipt
-(dV/R1; 0.51 uA at 0 C to 0.66 uA at 85 C, tt; core bench, CI run) for the op-amp's bias
-diode pb; its higher VDS (pb ~ 0.7 V) adds ~20% by DIBL} 840 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 300 0 0 {name=Cwa model=cparasitic C=12f spiceprefix=X}
+T {MP: a unit on gate va, a matched copy of M4, so it sinks the PTAT current ipt for the op-amp's
+bias diode pb: 0.40 uA at 0 C to 0.52 uA at 85 C (tt; core bench, CI run). Its VDS is pb (0.57 to 0.90 V)
+against M4's 0.19 to 0.28 V, so it carries 1.15 / 1.21 / 1.25 x M4 at ss_cold / tt / ff_hot
+(1.12 to 1.28 over the passive crossings). A cascode on vcp centred that (0.94 to 1.11) but spread
+it over the crossings (0.90 to 1.16), since vcp follows vdd and the PMOS, so MP is left bare} 840 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1000 300 0 0 {name=Cwa model=cparasitic C=15f spiceprefix=X}
 C {lab_pin.sym} 1000 270 0 0 {name=l63 lab=va}
 C {lab_pin.sym} 1000 330 0 0 {name=l64 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1100 300 0 0 {name=Cwb model=cparasitic C=8f spiceprefix=X}
 C {lab_pin.sym} 1100 270 0 0 {name=l65 lab=vb}
 C {lab_pin.sym} 1100 330 0 0 {name=l66 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1200 300 0 0 {name=Cw5 model=cparasitic C=4f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1200 300 0 0 {name=Cw5 model=cparasitic C=8f spiceprefix=X}
 C {lab_pin.sym} 1200 270 0 0 {name=l67 lab=n5}
 C {lab_pin.sym} 1200 330 0 0 {name=l68 lab=vss}
 T {Wire loads (kit cparasitic), estimated: va reaches M4, R2a, MP, the op-amp input switches
-and the start-up sense (~120 um, 12 fF); vb reaches R1, R2b and its input switch (~80 um, 8 fF);
-n5 runs from R1 to the M5 array (~40 um, 4 fF)} 1000 350 0 0 0.2 0.2 {}
+and the start-up sense (~150 um, 15 fF); vb reaches R1, R2b and its input switch (~80 um, 8 fF);
+n5 runs from R1 round the M5 array (~80 um, 8 fF)} 1000 350 0 0 0.2 0.2 {}

@@ -6,10 +6,10 @@ S {}
 E {}
 T {stb_startup: sensing start-up of the SpreadTrim Bias core (no latch, no dependence on the supply ramp)
 A unit copy of M4 (MS, under the cascode MC on the same gate va) sinks from ns against a reference:
-two long PMOS on gate vss (the fixed part, 29 to 48 nA) plus MR on gate pg (1.2 to 1.6% of the branch current).
+two long PMOS on gate vss (the fixed part, 42 to 63 nA) plus MR on gate pg (1.2 to 1.6% of the branch current).
 While M4 carries less than that, ns is high and n1 (ns through two inverters) is high: the injector MI1, MI2
 sinks ~2 to 3 uA from kick (the op-amp output, which drives pg in run mode) and pulls pg down.
-Once M4 passes the threshold, ns and n1 fall; MPI then lifts ni to vdd, so MI1 sees a negative VGS (0.6 pA from kick at ff_hot).
+Once M4 passes the threshold, ns and n1 fall; MPI then lifts ni to vdd, so MI1 sees a negative VGS (0.18 pA from kick at ff_hot).
 Ports, in order: vdd vss va pg kick n1} -40 -420 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -240 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -210 0 0 {name=p2 lab=vss}
@@ -17,22 +17,22 @@ C {ipin.sym} -400 -180 0 0 {name=p3 lab=va}
 C {ipin.sym} -400 -150 0 0 {name=p4 lab=pg}
 C {iopin.sym} -400 -120 0 0 {name=p5 lab=kick}
 C {opin.sym} -400 -90 0 0 {name=p6 lab=n1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MU1 l=65u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MU1 l=50u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vss}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=u1}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 100 0 0 {name=MU2 l=65u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 100 0 0 {name=MU2 l=50u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 70 0 0 {name=l5 lab=u1}
 C {lab_pin.sym} -20 100 0 0 {name=l6 lab=vss}
 C {lab_pin.sym} 20 130 0 0 {name=l7 lab=ns}
 C {lab_pin.sym} 20 100 0 0 {name=l8 lab=vdd}
 T {MU1, MU2: the main, fixed part of the reference, always on (gate vss), so ns is high when
-everything is off. Minimum W, 2 x 65u in series: 29 nA (ss_cold), 42 nA (tt), 48 nA (ff_hot) at
-ns = vdd/2. Without MR (pg at vdd) the threshold is M4 = 36.9 / 48.6 / 48.7 nA (ss_cold / tt / ff_hot),
-11.2 / 12.0 / 9.0% of M4's final current (startup bench, CI run); with MR running, block runs while
-designing (not kept) gave M4 = 45, 57, 55 nA: 3.0 to 4.3 x the 15.5 mV capture level
-(13 to 18 nA of M4, nearly flat over corners) and 4.0 to 6.5 x under the lowest running M4 (180 nA).
+everything is off. Minimum W, 2 x 50u in series: 42 / 60 / 63 nA (ss_cold / tt / ff_hot) at ns = vdd/2.
+Without MR (pg at vdd) the threshold is 14.3 / 16.6 / 13.0% of M4's final current, and 7.7% at
+the hot corners at 1.08 V (ss_hot, ff_hot_low), where this PMOS loses current as M4 gains it; 2 x 65u
+gave 5.6% there (startup bench, CI run and crossings). With MR on the running pg it is 10.7 to 22.5%
+over the corners and crossings (a side run), so M4 runs at least 3.6 x above it.
 Fixed rather than tracking: M4's share of the branch at low current differs between corners,
 so a pg fraction alone leaves 1.2 x at ss_cold or under 1 x at ff_hot} 40 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 100 0 0 {name=MR l=15u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -43,20 +43,20 @@ C {lab_pin.sym} 420 100 0 0 {name=l12 lab=vdd}
 T {MR: the small tracking part, a copy of the branch current on gate pg at W/L = 0.02
 (the mirror unit is 2): 1.2 to 1.6% of the branch, 12 to 16 nA running. Off while pg sits
 at vdd. Small (4.5 um2) so that it adds little gate load and leakage to the held pg} 440 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MC l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MC l=6u w=24u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=l13 lab=ns}
 C {lab_pin.sym} -20 300 0 0 {name=l14 lab=va}
 C {lab_pin.sym} 20 330 0 0 {name=l15 lab=x}
 C {lab_pin.sym} 20 300 0 0 {name=l16 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MS l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MS l=6u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 0 {name=l17 lab=x}
 C {lab_pin.sym} -20 400 0 0 {name=l18 lab=va}
 C {lab_pin.sym} 20 430 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 20 400 0 0 {name=l20 lab=vss}
-T {MS: the sense, one unit identical to M4 (W = L = 1u) on gate va, so it copies M4's current.
-MC: K = 8 units wide on the same gate: it holds MS at VDS = Ut ln(K+1), ~60 mV, whatever ns does.
-The pair then carries 0.85 to 1.1 x M4 near the threshold at every corner; a bare sense at
-VDS = vdd/2 carries 1.5 to 2.5 x M4 by DIBL, a spread that moves the threshold by corner} -420 280 0 0 0.2 0.2 {}
+T {MS: the sense, one unit identical to M4 (W = 3u, L = 6u) on gate va, so it copies M4's current.
+MC: K = 8 units wide (24u x 6u) on the same gate: it holds MS at VDS = Ut ln(K+1), ~60 mV, whatever ns does.
+The pair then carries 0.91 to 1.14 x M4 near the threshold over the corners and crossings (a side run);
+a bare 1u x 1u sense at VDS = vdd/2 carried 1.5 to 2.5 x M4 by DIBL (first cut), a spread that moves the threshold by corner} -420 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MP1 l=1u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 0 {name=l21 lab=vdd}
 C {lab_pin.sym} 780 0 0 0 {name=l22 lab=ns}
@@ -78,7 +78,7 @@ C {lab_pin.sym} 1080 100 0 0 {name=l34 lab=nb}
 C {lab_pin.sym} 1120 130 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 1120 100 0 0 {name=l36 lab=vss}
 T {MP1, MN1, MP2, MN2: two inverters, ns to nb to n1, so n1 sits at a rail in both states
-(ns only reaches vdd - 88 mV at ff_hot with the core off: the sense pair leaks 5.5 nA there).
+(ns only reaches vdd - 81 mV at ff_hot with the core off: the sense pair leaks 7.7 nA there).
 L = 1u: off-leakage ~5 nA at ff_hot and a crowbar of a few uA only while ns crosses; PMOS twice
 the NMOS width} 800 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=MPI l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
