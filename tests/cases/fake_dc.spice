@@ -3,7 +3,7 @@
 * not a model of the macro.
 *   V(inp) - V(inn) = K * (code - 15.5 - 0.5 srch) - VOS, with one larger step (DNL) between codes
 *   STEP_AT and STEP_AT + 1: every code above it is shifted by DNL more.
-*   iout_k = I_k * (1 + TC_k (T - 27) + Q_k (T - 42.5)^2 + LN_k (vdd - 1.2)) * (1 + G_k (V(iout_k) - 0.4))
+*   iout_k = I_k * (1 + TC_k (T - 27) + Q_k (T - 42.5)^2 + LN_k (vdd - 1.2) + CS (code - 16)) * (1 + G_k (V(iout_k) - 0.4))
 * Its parameters come from the case file included before it.
 .subckt stb_analog vdd vddd vss iout0 iout1 iout2 iout3 pg oa out
 + hold trim eq srch code4 code3 code2 code1 code0 comp core_ok
@@ -23,10 +23,10 @@ Bc code vss V = 16*u(v(code4)-0.6) + 8*u(v(code3)-0.6) + 4*u(v(code2)-0.6) + 2*u
 Bs sr vss V = u(v(srch)-0.6)
 Binn inn vss V = 0.3
 Binp inp vss V = 0.3 + K*(v(code) - 15.5 - 0.5*v(sr)) - VOS + DNL*u(v(code) - STEP_AT - 0.5)
-Bo0 vdd iout0 I = I0*(1 + TC0*(temper-27) + LN0*(v(vdd)-1.2))*(1 + G0*(v(iout0)-0.4))
-Bo1 vdd iout1 I = I1*(1 + TC1*(temper-27) + LN1*(v(vdd)-1.2))*(1 + G1*(v(iout1)-0.4))
-Bo2 vdd iout2 I = I2*(1 + TC2*(temper-27) + Q2*(temper-42.5)*(temper-42.5) + LN2*(v(vdd)-1.2))*(1 + G2*(v(iout2)-0.4))
-Bo3 vdd iout3 I = I3*(1 + TC3*(temper-27) + LN3*(v(vdd)-1.2))*(1 + G3*(v(iout3)-0.4))
+Bo0 vdd iout0 I = I0*(1 + TC0*(temper-27) + LN0*(v(vdd)-1.2) + CS*(v(code)-16))*(1 + G0*(v(iout0)-0.4))
+Bo1 vdd iout1 I = I1*(1 + TC1*(temper-27) + LN1*(v(vdd)-1.2) + CS*(v(code)-16))*(1 + G1*(v(iout1)-0.4))
+Bo2 vdd iout2 I = I2*(1 + TC2*(temper-27) + Q2*(temper-42.5)*(temper-42.5) + LN2*(v(vdd)-1.2) + CS*(v(code)-16))*(1 + G2*(v(iout2)-0.4))
+Bo3 vdd iout3 I = I3*(1 + TC3*(temper-27) + LN3*(v(vdd)-1.2) + CS*(v(code)-16))*(1 + G3*(v(iout3)-0.4))
 Rcp comp vss 1meg
 Rok core_ok vss 1meg
 .ends stb_analog

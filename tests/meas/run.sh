@@ -142,6 +142,21 @@ expect line meas_dc_dead fake_dc dev_pct#4 0 0.0005
 mustfail compliance meas_dc_dead fake_dc dev_pct#3
 expect compliance meas_dc_dead fake_dc dev_pct#4 0 0.0005
 mustfail match meas_match_dead fake_dc spread_pct
+# spread: each output at the code nearest the balance (srch 0), the balance met from above and from below
+expect spread meas_spread_a fake_dc code 18 0
+expect spread meas_spread_a fake_dc vres_mv 0.35 0.001
+expect spread meas_spread_a fake_dc iout_ua#1 1.02 0.0005
+expect spread meas_spread_a fake_dc iout_ua#2 1.0302 0.0005
+expect spread meas_spread_a fake_dc iout_ua#3 1.0098 0.0005
+expect spread meas_spread_a fake_dc iout_ua#4 1.0251 0.0005
+expect spread meas_spread_b fake_dc code 14 0
+expect spread meas_spread_b fake_dc vres_mv -0.4 0.001
+expect spread meas_spread_b fake_dc iout_ua#1 1.0296 0.0005
+expect spread meas_spread_b fake_dc iout_ua#2 1.0452 0.0005
+expect spread meas_spread_b fake_dc iout_ua#3 1.0504 0.0005
+expect spread meas_spread_b fake_dc iout_ua#4 1.04 0.0005
+# a DAC with no steps never crosses the balance, so no code trims the offset and no output is read
+mustfail spread meas_dc_dead fake_dc iout_ua
 # loop: Middlebrook's T from the two injections; case B has the driver's impedance equal to the load's
 expect loop meas_loop_a fake_loop t_dc_db 40.0 0.01
 expect loop meas_loop_a fake_loop ph_dc_deg 0 0.5
@@ -196,17 +211,17 @@ expect core meas_core_b fake_core ipt_85c_ua 0.3536 0.0005
 expect core meas_core_b fake_core ipt_ratio 0.838710 0.0005
 mustfail core meas_core_off fake_core ipt_ratio
 # startup: M4's final current (the PSP ids of the core's M4), the replica's current where n1 falls and its share,
-# the injector on and off. The replica is a kit NMOS diode (W = L = 1u, tt, 27 C); its currents at the sweep
-# points either side of the stand-in's trip (a separate op of that device alone): 851.85 and 868.47 nA at 0.300
-# and 0.301 V, 69.070 and 71.185 nA at 0.200 and 0.201 V; the trip lies midway, so the answer is their mean.
+# the injector on and off. The replica is a kit NMOS diode (W = 3u, L = 6u, tt, 27 C); its currents at the sweep
+# points either side of the stand-in's trip (a separate op of that device alone): 1066.97 and 1082.77 nA at 0.300
+# and 0.301 V, 151.483 and 155.329 nA at 0.200 and 0.201 V; the trip lies midway, so the answer is their mean.
 expect startup meas_core_a fake_core m4_final_na 400 0.05
-expect startup meas_core_a fake_core thr_na 860.16 0.5
-expect startup meas_core_a fake_core thr_pct 215.04 0.15
+expect startup meas_core_a fake_core thr_na 1074.87 0.5
+expect startup meas_core_a fake_core thr_pct 268.72 0.15
 expect startup meas_core_a fake_core inj_ua 2.5 0.001
 expect startup meas_core_a fake_core inj_off_pa 3 0.01
 expect startup meas_core_b fake_core m4_final_na 200 0.05
-expect startup meas_core_b fake_core thr_na 70.128 0.05
-expect startup meas_core_b fake_core thr_pct 35.064 0.03
+expect startup meas_core_b fake_core thr_na 153.41 0.05
+expect startup meas_core_b fake_core thr_pct 76.703 0.03
 expect startup meas_core_b fake_core inj_ua 1.5 0.001
 expect startup meas_core_b fake_core inj_off_pa 0.5 0.01
 mustfail startup meas_core_dead fake_core thr_pct
