@@ -21,7 +21,7 @@ Xop    vdd vss inp inn oa pb trim_p trimb_a eq_a tp tn tc stb_opamp
 Xdac   vdd vss pg pb vcp c4_a c3_a c2_a c1_a c0_a c4_b c3_b c2_b c1_b c0_b srch_a srch_b tp tn tc stb_trimdac
 Xsu    vdd vss va pg out n1 stb_startup
 Xmir   vdd vss pg vcp iout0 iout1 iout2 iout3 stb_mirror
-Xhold  vdd vss out pg va vb inp inn hold_p hold_b trim_p trimb_a comp eq_a eqb_v stb_hold
+Xhold  vdd vss out pg va vb inp inn hold_p hold_b trim_p trimb_a comp eq_a stb_hold
 
 * wire loads between blocks (kit cparasitic, estimated): pb runs from the op-amp to the core's MP and the
 * DAC's reference (~100 um); tp, tn, tc between the op-amp and the DAC (~40 um each); n1 to the inverter
@@ -44,7 +44,6 @@ Xi_hold  hold_b  hold_a  vdd  vss sg13g2_inv_1
 Xp_hold  hold_p  hold_b  vdd  vss sg13g2_inv_1
 Xi_trim  trimb_a trim_a  vdd  vss sg13g2_inv_1
 Xp_trim  trim_p  trimb_a vdd  vss sg13g2_inv_1
-Xi_eq    eqb_v   eq_a    vdd  vss sg13g2_inv_1
 Xb_srch  srch_a  srch    vddd vss sg13g2_buf_1
 Xi_srch  srch_b  srch_a  vddd vss sg13g2_inv_1
 Xb_c4    c4_a    code4   vddd vss sg13g2_buf_1

@@ -6,7 +6,7 @@ S {}
 E {}
 T {stb_hold: S_loop, S_in and C_hold (SpreadTrim Bias)
 hold = trim = 0 is run mode: unpowered or reset logic leaves the loop closed.
-Ports, in order: vdd vss out pg va vb inp inn hold holdb trim trimb comp eq eqb} -40 -340 0 0 0.3 0.3 {}
+Ports, in order: vdd vss out pg va vb inp inn hold holdb trim trimb comp eq} -40 -340 0 0 0.3 0.3 {}
 C {iopin.sym} -300 -220 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -300 -190 0 0 {name=p2 lab=vss}
 C {iopin.sym} -300 -160 0 0 {name=p3 lab=out}
@@ -21,7 +21,6 @@ C {ipin.sym} -300 80 0 0 {name=p11 lab=trim}
 C {ipin.sym} -300 110 0 0 {name=p12 lab=trimb}
 C {iopin.sym} -300 140 0 0 {name=p13 lab=comp}
 C {ipin.sym} -300 170 0 0 {name=p14 lab=eq}
-C {ipin.sym} -300 200 0 0 {name=p15 lab=eqb}
 T {S_loop: transmission gate out - pg, open while hold = 1. Short and narrow (W 0.5u, L 0.13u):
 its channel charge (~0.2 fC) moves pg by under 0.1 mV on pg's ~5.5 pF (C_hold and the unit gates) when it opens} 0 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MSLN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -81,17 +80,13 @@ C {lab_pin.sym} 470 330 0 0 {name=l33 lab=inn}
 C {lab_pin.sym} 470 300 0 0 {name=l34 lab=vss}
 T {Comparator reset: while eq = 1, out is tied to comp, the output of the NAND2 that reads it, so the NAND2
 (trim = 1) sits at its own trip point and out starts each decision there, whatever the last decision was.
-A rail left by the previous decision otherwise costs up to 60 uV of threshold (cmpdyn beside CI, ss_cold)} 0 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MPKN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+A rail left by the previous decision otherwise costs up to 60 uV of threshold (cmpdyn beside CI, ss_cold).
+NMOS only: a PMOS half would leak from comp (at vddd) into out whenever vddd sits above vdd} 0 500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MPKN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l51 lab=out}
 C {lab_pin.sym} -20 600 0 0 {name=l52 lab=eq}
 C {lab_pin.sym} 20 630 0 0 {name=l53 lab=comp}
 C {lab_pin.sym} 20 600 0 0 {name=l54 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 150 600 0 0 {name=MPKP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 170 570 0 0 {name=l55 lab=out}
-C {lab_pin.sym} 130 600 0 0 {name=l56 lab=eqb}
-C {lab_pin.sym} 170 630 0 0 {name=l57 lab=comp}
-C {lab_pin.sym} 170 600 0 0 {name=l58 lab=vdd}
 C {sg13g2_pr/cap_cpara.sym} 650 300 0 0 {name=Cwpg model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 650 270 0 0 {name=l35 lab=pg}
 C {lab_pin.sym} 650 330 0 0 {name=l36 lab=vss}

@@ -38,10 +38,10 @@ C {lab_pin.sym} 420 0 0 0 {name=l8 lab=vdd}
 T {MT: own tail, a copy of MPB (1 x ipt); with the DAC's 0.61 to 0.74 uA the pair
 carries 1.01 to 1.55 uA (ss_cold to ff_hot); VSD 0.33 V at ss_cold under tc
 (op of the loop deck at each corner, a side run)} 440 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 200 0 0 {name=RS1 w=1u l=90.3u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 200 0 0 {name=RS1 w=1u l=91u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 170 0 0 {name=l9 lab=tc}
 C {lab_pin.sym} 400 230 0 0 {name=l10 lab=tp}
-C {sg13g2_pr/rppd.sym} 600 200 0 0 {name=RS2 w=1u l=90.3u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 200 0 0 {name=RS2 w=1u l=91u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 170 0 0 {name=l11 lab=tc}
 C {lab_pin.sym} 600 230 0 0 {name=l12 lab=tn}
 T {RS1, RS2: Rs = rppd w=0.5u l=46.0u (~24 kohm typ): the DAC's LSB is 2 Rs Iu;
@@ -135,7 +135,7 @@ C {lab_pin.sym} 1020 930 0 0 {name=l67 lab=cx}
 C {lab_pin.sym} 1020 900 0 0 {name=l68 lab=vss}
 T {MS2: Cc's first-stage end to y in trim mode: y is the
 low-impedance diode node at x's run level} 1060 870 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 800 0 0 {name=CC model=cap_cmim w=54.7u l=54.7u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 800 0 0 {name=CC model=cap_cmim w=80u l=80u m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 770 0 0 {name=l69 lab=cx}
 C {lab_pin.sym} 1400 830 0 0 {name=l70 lab=cc}
 T {CC: Miller cap 4.5 pF (cmim 54.7 x 54.7 um), top plate on the x side. Two paths close the
@@ -143,7 +143,7 @@ loop: the Miller path (vb - va) and the bias path (va, the core's MP, pb, M7), w
 stronger above 100 kHz. 4.5 pF gives PM 85.4 / 88.8 / 92.6 deg (ss_cold / tt / ff_hot; loop bench,
 CI run, with C_hold 4 pF on pg); with C_hold 2 pF, block runs while designing (not kept) gave 66 / 74 / 81 deg,
 and 3 pF gave 60 deg at ss_cold} 1440 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1400 1000 0 0 {name=RZ w=0.5u l=250u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1400 1000 0 0 {name=RZ w=0.5u l=300u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 970 0 0 {name=l71 lab=cc}
 C {lab_pin.sym} 1400 1030 0 0 {name=l72 lab=cz}
 T {RZ: nulling resistor 130 kohm rppd (~1.1 / gm6): the zero moves to the left half plane,
