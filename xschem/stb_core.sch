@@ -108,9 +108,9 @@ C {lab_pin.sym} 620 520 0 0 {name=l58 lab=vss}
 T {M5a..h: K = 8 units identical to M4, repeated (no m=) so that each draws its own
 mismatch and the layout can place them around M4 as a common centroid.
 Note that M5's VDS is its VGS: 206 / 156 / 85 mV at ss_cold / tt / ff_hot, only 2.75 Ut at ff_hot,
-where one unit carries 11.7% less than at VDS = VGS(M4) (5.7% at tt) and the outputs bend down by
-0.6% above 60 C. Sizing cannot lift it: W/L = 1/8 still gives 110 mV at ff_hot, and M4 then sits
-near strong inversion with the corners' drift further apart} 300 570 0 0 0.2 0.2 {}
+where one unit carries 11.7% less than at VDS = VGS(M4) (5.7% at tt). The outputs then fall by 0.7%
+from 60 to 85 C at ff_hot (2.5% from 45 C at ff_wcs). Sizing cannot lift it: W/L = 1/8 still gives
+110 mV at ff_hot, and M4 then sits near strong inversion with the corners' drift further apart} 300 570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=MP l=6u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 270 0 0 {name=l59 lab=ipt}
 C {lab_pin.sym} 780 300 0 0 {name=l60 lab=va}
