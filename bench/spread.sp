@@ -1,4 +1,4 @@
-* spread: each output's current after trim, for the mismatch rows (the diode pair's VGS mismatch moves every
+* spread: each output's current after trim, for the mismatch rows (the core's own mismatch moves every
 * output together). The code is found as in the drift bench: the closed-loop macro swept over the 32 codes
 * (srch 0), and the code whose V(inp) - V(inn) is nearest zero is taken. Each output is read at that code.
 * Figures: iout_ua x4, code, vres_mv (the offset left at that code).
