@@ -34,6 +34,13 @@ def mos(kind, name, x, y, d, g, s, b, w, l, ng=1):
     lab(x + 20, y, b)
 
 
+def rppd(name, x, y, top, bot, w, l):
+    lines.append(f"C {{sg13g2_pr/rppd.sym}} {x} {y} 0 0 {{name={name} w={w} l={l} model=rppd body=vss "
+                 f"spiceprefix=X b=0 m=1}}")
+    lines.append(f"C {{lab_pin.sym}} {x} {y - 30} 0 0 {{name=l{name.lower()}t lab={top}}}")
+    lines.append(f"C {{lab_pin.sym}} {x} {y + 30} 0 0 {{name=l{name.lower()}b lab={bot}}}")
+
+
 def text(x, y, s, size=0.2):
     lines.append(f"T {{{s}}} {x} {y} 0 0 {size} {size} {{}}")
 
@@ -61,8 +68,10 @@ text(-400, 300,
 
 # ---- bias: copies of the core current and of the PTAT ipt, 2/35 of it into a replica loop ----
 x0, y0 = 0, -300
-mos("p", "MRA", x0, y0, "nra", "pg", "vdd", "vdd", "8u", "4u")
-text(x0 + 40, y0 - 60, "MRA, MRC: an exact copy of the core's mirror unit and its cascode (1 uA, zero TC)")
+mos("p", "MRA", x0, y0, "nra", "pg", "sra", "vdd", "12u", "6u")
+rppd("RDR", x0 - 100, y0 - 60, "vdd", "sra", "1u", "350u")
+text(x0 + 40, y0 - 60, "MRA, RDR, MRC: an exact copy of the core's degenerated mirror unit and its\\n"
+     "cascode (1 uA, zero TC)")
 mos("p", "MRC", x0, y0 + 100, "nr", "vcp", "nra", "vdd", "8u", "1u")
 mos("p", "MPT", x0 - 300, y0, "nr", "pb", "vdd", "vdd", "0.8u", "10u")
 text(x0 - 700, y0 - 90, "MPT: on the op-amp's pb diode (2u/4u): 0.07 / 0.10 / 0.15 uA PTAT (ipt = dV/R1).\\n"

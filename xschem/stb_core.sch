@@ -14,14 +14,19 @@ C {ipin.sym} -300 -130 0 0 {name=p4 lab=vcp}
 C {iopin.sym} -300 -100 0 0 {name=p5 lab=va}
 C {iopin.sym} -300 -70 0 0 {name=p6 lab=vb}
 C {iopin.sym} -300 -40 0 0 {name=p7 lab=ipt}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MA l=4u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MA l=6u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=sa}
+C {sg13g2_pr/rppd.sym} -100 -60 0 0 {name=RDA w=1u l=350u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -100 -90 0 0 {name=lRDAt lab=vdd}
+C {lab_pin.sym} -100 -30 0 0 {name=lRDAb lab=sa}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=pg}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=ma}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-T {MA, MB: the mirror unit of all six 1 uA copies (core and four outputs).
-W/L = 2 at L = 4u: VSD for 95% current 0.11 V at ss_cold, so the unit fits
-under its cascode at 1.08 V; 32 um2 gives sigma(VT) 0.39 mV} 40 -60 0 0 0.2 0.2 {}
+T {MA, MB with RDA, RDB: the mirror unit of all six 1 uA copies (core and four outputs).
+W/L = 2 at L = 6u (72 um2, sigma(VT) 0.26 mV, gm/Id 14.5 /V at tt). The 90 kohm rppd drops
+90 to 100 mV and divides the VT part of a unit's mismatch by 1 + (gm + gmb) R = 2.5; its own
+0.1% adds 0.06%, so a unit copies to 0.16% (sigma). VSD for 95% current is 0.08 V at ss_cold,
+so unit and resistor fit under the cascode at 1.08 V} 40 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 100 0 0 {name=MAc l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 70 0 0 {name=l5 lab=ma}
 C {lab_pin.sym} -20 100 0 0 {name=l6 lab=vcp}
@@ -29,8 +34,11 @@ C {lab_pin.sym} 20 130 0 0 {name=l7 lab=va}
 C {lab_pin.sym} 20 100 0 0 {name=l8 lab=vdd}
 T {MAc, MBc: cascodes, W/L = 8, near weak inversion for a low VSG;
 they give the core branches the same VSD as the output units} 40 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MB l=4u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 -30 0 0 {name=l9 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MB l=6u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 -30 0 0 {name=l9 lab=sb}
+C {sg13g2_pr/rppd.sym} 300 -60 0 0 {name=RDB w=1u l=350u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 -90 0 0 {name=lRDBt lab=vdd}
+C {lab_pin.sym} 300 -30 0 0 {name=lRDBb lab=sb}
 C {lab_pin.sym} 380 0 0 0 {name=l10 lab=pg}
 C {lab_pin.sym} 420 30 0 0 {name=l11 lab=mb}
 C {lab_pin.sym} 420 0 0 0 {name=l12 lab=vdd}
