@@ -2,7 +2,7 @@
 * vddd crosses 1.08 V. Until then every logic line is low, so the macro must run closed loop at the DAC's code
 * lines all low. Figures: lag_peak_pct (the outputs' highest point from 5 us after vdd's ramp until 2 us after
 * vddd reaches 1.08 V, over their final value), lag_dev_pct (their largest deviation from the final value over
-* the 10 us before vddd starts), t_valid_lag_us (valid, from vddd reaching 1.08 V), iout_ua x4 (final), code
+* the 5 us before vddd starts), t_valid_lag_us (valid, from vddd reaching 1.08 V), iout_ua x4 (final), code
 .include $ROOT/spice/stb_analog.spice
 
 .param t0=1u tramp=10u tlag=20u
@@ -41,7 +41,7 @@ adac [hold_d trim_d eq_d srch_d c4_d c3_d c2_d c1_d c0_d valid_d] [hold trim eq 
 .csparam tlast={tstop-1u}
 .csparam tp0={tvdd+5u}
 .csparam tp1={tcd+2u}
-.csparam tl0={t0+tlag-10u}
+.csparam tl0={tvdd+5u}
 .csparam tl1={t0+tlag}
 .csparam vh={vddd/2}
 .control

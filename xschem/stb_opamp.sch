@@ -135,7 +135,7 @@ C {lab_pin.sym} 1020 930 0 0 {name=l67 lab=cx}
 C {lab_pin.sym} 1020 900 0 0 {name=l68 lab=vss}
 T {MS2: Cc's first-stage end to y in trim mode: y is the
 low-impedance diode node at x's run level} 1060 870 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 800 0 0 {name=CC model=cap_cmim w=80u l=80u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 800 0 0 {name=CC model=cap_cmim w=54.7u l=54.7u m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 770 0 0 {name=l69 lab=cx}
 C {lab_pin.sym} 1400 830 0 0 {name=l70 lab=cc}
 T {CC: Miller cap 4.5 pF (cmim 54.7 x 54.7 um), top plate on the x side. Two paths close the
