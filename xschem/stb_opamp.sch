@@ -93,7 +93,7 @@ C {lab_pin.sym} 1020 430 0 0 {name=l31 lab=y}
 C {lab_pin.sym} 1020 400 0 0 {name=l32 lab=vss}
 T {MEQ: eq switch x to y, near minimum size
 for the least charge on x when eq falls} 1060 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 600 0 0 {name=M6 l=8u w=6.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 600 0 0 {name=M6 l=8u w=6.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 570 0 0 {name=l33 lab=m6}
 C {lab_pin.sym} 1380 600 0 0 {name=l34 lab=x}
 C {lab_pin.sym} 1420 630 0 0 {name=l35 lab=s6}
