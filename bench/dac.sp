@@ -8,7 +8,7 @@
 * (In closed loop the macro's own offset moves the core current with it, and every unit with it, so the
 * macro's closed-loop V(inp) - V(inn) is not the trim's transfer.)
 * Figures: lsb_mv (largest step over all 32 codes, srch 0), range_mv (the smaller reach from the zero to
-* code 0 or 31, srch 0), srch_shift_lsb (the search unit's shift at code 16, in mean LSB), lsb_min_mv
+* code 0 or 31, srch 0), srch_shift_lsb (the search unit's shift at code 16, in mean LSB, signed: +0.5 toward lower codes), lsb_min_mv
 * (the smallest step), offset_zero_mv (V(inp) - V(inn) at the zero).
 .include $ROOT/spice/stb_analog.spice
 
@@ -75,7 +75,9 @@ let range_mv = r0*1e3
 if r31 lt r0
   let range_mv = r31*1e3
 end
-let srch_shift_lsb = abs(vid[16] - vz)/lsbmean
+* signed: +0.5 when the search unit moves a trial half a step toward lower codes, -0.5 from the wrong side
+let lsbstep = (vid[31] - vid[0])/31
+let srch_shift_lsb = (vid[16] - vz)/lsbstep
 let offset_zero_mv = vz*1e3
 let vsrv = vecmax(abs(v(oa2) - v(pg)))
 if vsrv gt 0.1

@@ -1,7 +1,7 @@
 * fake_dc.spice: behavioural stand-ins for stb_analog (and the leaf cells the dac bench uses) with known answers, for the tests of the DC benches'
 * own measurements (dac, drift, line, compliance, match and the bench-side search). Written for the tests;
 * not a model of the macro.
-*   V(inp) - V(inn) = K * (code - 15.5 - 0.5 srch) - VOS, with one larger step (DNL) between codes
+*   V(inp) - V(inn) = K * (code - 15.5 + SRCH srch) - VOS, with one larger step (DNL) between codes
 *   STEP_AT and STEP_AT + 1: every code above it is shifted by DNL more.
 *   iout_k = I_k * (1 + TC_k (T - 27) + Q_k (T - 42.5)^2 + LN_k (vdd - 1.2) + CS (code - 16)) * (1 + G_k (V(iout_k) - 0.4))
 * Its parameters come from the case file included before it.
@@ -22,7 +22,7 @@ Rout out vss 1meg
 Bc code vss V = 16*u(v(code4)-0.6) + 8*u(v(code3)-0.6) + 4*u(v(code2)-0.6) + 2*u(v(code1)-0.6) + u(v(code0)-0.6)
 Bs sr vss V = u(v(srch)-0.6)
 Binn inn vss V = 0.3
-Binp inp vss V = 0.3 + K*(v(code) - 15.5 - 0.5*v(sr)) - VOS + DNL*u(v(code) - STEP_AT - 0.5)
+Binp inp vss V = 0.3 + K*(v(code) - 15.5 + SRCH*v(sr)) - VOS + DNL*u(v(code) - STEP_AT - 0.5)
 Bo0 vdd iout0 I = I0*(1 + TC0*(temper-27) + LN0*(v(vdd)-1.2) + CS*(v(code)-16))*(1 + G0*(v(iout0)-0.4))
 Bo1 vdd iout1 I = I1*(1 + TC1*(temper-27) + LN1*(v(vdd)-1.2) + CS*(v(code)-16))*(1 + G1*(v(iout1)-0.4))
 Bo2 vdd iout2 I = I2*(1 + TC2*(temper-27) + Q2*(temper-42.5)*(temper-42.5) + LN2*(v(vdd)-1.2) + CS*(v(code)-16))*(1 + G2*(v(iout2)-0.4))
@@ -32,7 +32,7 @@ Rok core_ok vss 1meg
 .ends stb_analog
 
 * Stand-ins for the leaf cells that the dac bench biases from the macro's pg (its second op-amp and DAC).
-* The DAC sets V(tp) - V(tn) = K * (code - 15.5 - 0.5 srch) + DNL * u(code - STEP_AT - 0.5), the op-amp
+* The DAC sets V(tp) - V(tn) = K * (code - 15.5 + SRCH srch) + DNL * u(code - STEP_AT - 0.5), the op-amp
 * amplifies V(inp) - V(inn) - (V(tp) - V(tn)) + VOS by 1e7, so that the bench's servo reads the same law as
 * the macro's V(inp) - V(inn) above.
 .subckt stb_core vdd vss pg vcp va vb ipt
@@ -56,6 +56,6 @@ Rpb pb vss 1meg
 Bc code vss V = 16*u(v(c4)-0.6) + 8*u(v(c3)-0.6) + 4*u(v(c2)-0.6) + 2*u(v(c1)-0.6) + u(v(c0)-0.6)
 Bs sr vss V = u(v(srch)-0.6)
 Btn tn vss V = 0.6
-Btp tp vss V = 0.6 + K*(v(code) - 15.5 - 0.5*v(sr)) + DNL*u(v(code) - STEP_AT - 0.5)
+Btp tp vss V = 0.6 + K*(v(code) - 15.5 + SRCH*v(sr)) + DNL*u(v(code) - STEP_AT - 0.5)
 Rtc tc vss 1meg
 .ends stb_trimdac

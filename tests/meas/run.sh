@@ -97,6 +97,7 @@ expect dac meas_dc_a fake_dc lsb_mv 1.2 0.002
 expect dac meas_dc_a fake_dc lsb_min_mv 1.0 0.002
 expect dac meas_dc_a fake_dc range_mv 15.5 0.002
 expect dac meas_dc_a fake_dc srch_shift_lsb 0.49679 0.0005
+expect dac meas_dc_srch fake_dc srch_shift_lsb -0.49679 0.0005
 expect dac meas_dc_a fake_dc offset_zero_mv -2.15 0.002
 expect dac meas_dc_b fake_dc lsb_mv 1.3 0.002
 expect dac meas_dc_b fake_dc lsb_min_mv 1.0 0.002
