@@ -136,3 +136,47 @@ project's own benches and measurements, found by their tests (tests/meas/run.sh)
   oscillation with 0.5 and 0.2 pF (tt, cells edited in a copy, a side run).
 - The r6 mid-search run waited for a second rise of valid, which a collapse before the first VALID does not
   give. Fix: the first rise.
+
+## Second round: trim accuracy, noise, supplies (the review of the first cut)
+Figures in this section are from the schematic. "cmpdyn" is the side bench bench/side/cmpdyn.sp (the comparator's
+threshold after a decision of the other sign, against its static one, in the macro itself); the static comparisons
+come from decks made from the trim bench's own sample decks with the logic replaced by fixed lines, side runs that
+are not kept.
+
+- **The search ended one code off in a few samples (F1).** Two causes, found by comparing, in the same sample, the
+  run-mode null at each trial code with the comparator's static threshold in trim mode:
+  1. The held bias. pg is held at the reset code's loop state, which still carries the untrimmed offset, and the
+     core current moves about 1.1% per mV of offset (2.7% for its PTAT part). The DAC units and the op-amp's bias
+     follow it in run mode but not in trim mode, so the threshold at trial code c differed from the null by about
+     11 uV x (c - 16)^2 - 7 uV x (c - 16), nearly the same in every sample (ss_cold: 18, 54 and 107 uV one, two and
+     three codes below 16). With pg forced to the final bias the two agree within 2 uV. Fix: a smaller untrimmed
+     offset (sigma 1.2 mV to 0.5 mV, pair 32u/3u, degenerated load), so that nearly every sample trims by at most one
+     code.
+  2. The comparator's dynamics. In eq the second stage's own offset drove out to a rail, and with 31 dB in the
+     first stage and a 1 us decision out could not come back across the NAND2's threshold for overdrives up to 45
+     uV (ss_cold). Fixes: three cycles a trial with eq for half a cycle (2.5 us of decision), out tied to the NAND2's
+     output during eq (the NAND2 sits at its own trip point), the load and the second stage degenerated so that the
+     second stage's balance tracks the first stage's load over the codes.
+- **eq gated by the clock in the analog top glitched** at the end of the eq cycle (eq falls a clock-to-q after the
+  clock rises: a 0.6 ns pulse). Fix: eq ends on the falling edge inside the logic (eq_q and a negative-edge copy),
+  and no clock enters the macro.
+- **A bigger tail put the input pair in triode at ff_hot** (VSD 0.10 V with a 6u/24u load at 2 uA: y at 0.35 V
+  against tp at 0.46 V; loop bench, ff_hot). Fix: a wider load at W/L 1.25 with 40 kohm degeneration, y at 0.27 V.
+- **A cascode of the second-stage PMOS on vcp sat in triode at ff_hot** (out = pg = vdd - 0.36 V leaves room for
+  one saturated PMOS only). Fix: the self-cascode on pb kept: M7 in triode under M7C by design.
+- **In trim mode the comparator oscillated** (tt, cmpdyn: the decision flipped three times over the input sweep).
+  Out's swing moved M6C's source, whose gate is the tail node tc, and the tail node's jump reached x through the
+  mirror's delay. Fix: CTC, 0.5 pF cmim from tc to vss.
+- **The larger core diodes cost the loop its margin** (47 deg at tt and ff_hot with Cc 4.5 pF, loop bench). Cc 9.6
+  pF gave 68 deg; with the degenerated mirror that followed (a third of the loop gain) 9.6 pF left the loop slow
+  (settling after valid, collapse recovery 26 us at ss_cold), and 4.5 pF with RZ 300u gives 74 to 75 deg.
+- **A PMOS half in the comparator's reset switch leaked from comp into out when vddd sat above vdd** (line bench at
+  ff_hot, which sweeps vdd with vddd fixed: 1.37%, the offset moving 0.9 mV with vdd). Fix: an NMOS-only switch.
+- **Every logic line low with vddd absent left the op-amp's inputs floating and Cc out** (F4): the run-mode switches
+  were NMOS on vddd-driven gates. Fix: the gates of every analog switch that hold and trim steer come from inverters
+  on vdd (two for the PMOS halves), so that an unpowered logic leaves run mode; core_ok's inversion also sits on vdd,
+  so that a macro without vdd reads as stalled (the review of the changed plan, finding 1).
+- **Right after merging the larger diodes the DAC's LSB left its window** (0.969 mV at tt, smallest step 0.968 mV at
+  ff_hot). Fix: RS 91u.
+- **An experiment with M6 at L = 4u** (a smaller load on x) moved the systematic offset by 0.4 mV and set the
+  comparator oscillating at tt; back to L = 8u.
