@@ -6,10 +6,11 @@ S {}
 E {}
 T {stb_opamp: two-stage Miller op-amp of SpreadTrim Bias, closing the core loop in run mode (trim = 0)
 and serving as the trim comparator (trim = 1). PMOS pair in weak inversion, sources tp, tn apart from the
-tail node tc by Rs1, Rs2 (the trim DAC injects there); NMOS mirror load; NMOS common source (cascoded by
-M6c, gate tc) with a cascoded PMOS load from pb; Miller Cc with nulling resistor Rz.
-Bias: only pb (the core's ipt into MPB). trim = 1: Cc's first-stage end moves from x to y (same DC level),
-its output end floats (TG off) so Cc keeps its charge and presets out near pg on return; eq = 1 shorts x to y.
+tail node tc by Rs1, Rs2 (the trim DAC injects there); NMOS mirror load and NMOS common source, both with
+rppd source resistors in one ratio; the common source cascoded by M6c (gate tc); a self-cascode PMOS load on
+pb; Miller Cc with nulling resistor Rz. Bias: only pb (the core's ipt into MPB).
+trim = 1: Cc's first-stage end moves from x to y (same DC level), its output end floats (TG off) so Cc keeps
+its charge and presets out near pg on return; eq = 1 shorts x to y.
 Ports, in order: vdd vss inp inn out pb trim trimb eq tp tn tc} -40 -520 0 0 0.3 0.3 {}
 C {iopin.sym} -300 -220 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -300 -190 0 0 {name=p2 lab=vss}
@@ -29,23 +30,24 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=pb}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=pb}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
 T {MPB: the pb diode, W=2u L=4u exactly (the DAC copies this unit);
-the core's MP sinks ipt (0.40 to 0.80 uA) from it} 40 -70 0 0 0.2 0.2 {}
+the core's MP sinks ipt (0.33 to 0.60 uA over the corners) from it} 40 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MT l=4u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=vdd}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=pb}
 C {lab_pin.sym} 420 30 0 0 {name=l7 lab=tc}
 C {lab_pin.sym} 420 0 0 0 {name=l8 lab=vdd}
-T {MT: own tail, a copy of MPB (1 x ipt); with the DAC's 0.61 to 0.74 uA the pair
-carries 1.01 to 1.55 uA (ss_cold to ff_hot); VSD 0.33 V at ss_cold under tc
-(op of the loop deck at each corner, a side run)} 440 -70 0 0 0.2 0.2 {}
+T {MT: tail, four fingers of MPB (4 x ipt, 1.3 / 1.7 / 2.4 uA at ss_cold / tt / ff_hot): with the
+DAC's units the pair carries 1.0 to 1.6 uA a side. Four times the first cut's tail for the comparator's
+noise (28 to 29 uV rms over one decision's band, noise bench) and for slewing at power-up} 440 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 400 200 0 0 {name=RS1 w=1u l=91u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 170 0 0 {name=l9 lab=tc}
 C {lab_pin.sym} 400 230 0 0 {name=l10 lab=tp}
 C {sg13g2_pr/rppd.sym} 600 200 0 0 {name=RS2 w=1u l=91u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 170 0 0 {name=l11 lab=tc}
 C {lab_pin.sym} 600 230 0 0 {name=l12 lab=tn}
-T {RS1, RS2: Rs = rppd w=0.5u l=46.0u (~24 kohm typ): the DAC's LSB is 2 Rs Iu;
-l set with the DAC's bias so that the LSB sits at 0.982 / 0.989 / 0.995 mV (tt / ss_cold / ff_hot; dac bench, CI run)} 640 170 0 0 0.2 0.2 {}
+T {RS1, RS2: Rs = rppd w=1u l=91u (~24 kohm typ): the DAC's LSB is 2 Rs Iu; l sets the LSB at
+0.976 / 0.986 / 0.977 mV (tt / ss_cold / ff_hot; dac bench), inside 0.968 to 1.000 mV. 1u wide for matching:
+the tail's half current through them makes their mismatch an offset term (~60 uV sigma)} 640 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 400 0 0 {name=M1 l=3u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 370 0 0 {name=l13 lab=tp}
 C {lab_pin.sym} 380 400 0 0 {name=l14 lab=inp}
@@ -56,10 +58,9 @@ C {lab_pin.sym} 620 370 0 0 {name=l17 lab=tn}
 C {lab_pin.sym} 580 400 0 0 {name=l18 lab=inn}
 C {lab_pin.sym} 620 430 0 0 {name=l19 lab=y}
 C {lab_pin.sym} 620 400 0 0 {name=l20 lab=tn}
-T {M1, M2: input pair, W=10u L=2u (20 um2, sigma 0.5 mV), gm/id 19 to 29:
-weak inversion; each in its own n-well tied to its source (tp, tn): the DAC's
-injection then refers to the input as V(tp) - V(tn) with no body-effect factor,
-so the LSB is 2 RS Iu at every corner} 660 370 0 0 0.2 0.2 {}
+T {M1, M2: input pair, 32u/3u in four fingers (96 um2: sigma 0.22 mV), gm/Id 19 to 26 /V, weak
+inversion; each in its own n-well tied to its source (tp, tn), so the DAC's injection refers to the
+input as V(tp) - V(tn) with no body-effect factor. VSD 0.22 V at ff_hot over the degenerated load} 660 370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=M4 l=8u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 570 0 0 {name=l21 lab=x}
 C {lab_pin.sym} 380 600 0 0 {name=l22 lab=y}
@@ -70,10 +71,10 @@ C {lab_pin.sym} 620 570 0 0 {name=l25 lab=y}
 C {lab_pin.sym} 580 600 0 0 {name=l26 lab=y}
 C {lab_pin.sym} 620 630 0 0 {name=l27 lab=s3}
 C {lab_pin.sym} 620 600 0 0 {name=l28 lab=vss}
-T {M3, M4: mirror load, W=4u L=8u (was 1u: with the pair's wells on their sources, x and y at 0.35 V
-left the pair 0.13 V of VSD at ff_hot, and the DAC's steps grew 3% across the codes; 4x W lowers
-VGS by ~50 mV, and the steps are equal to 0.2%, dac bench ff_hot). Their VT sigma (0.7 mV) adds
-~0.5 mV at the input; the first stage's gain is 30.9 dB at tt (loop deck with V(x) saved, a side run)} 660 570 0 0 0.2 0.2 {}
+T {M3, M4: mirror load 10u/8u (W/L 1.25) over RL3, RL4 (rppd 1u x 154u, ~40 kohm, 50 to 80 mV): the
+resistors take most of the load's noise and VT mismatch (x 1 / (1 + gm R) ~ 1/2) and double its output
+resistance, for the least VGS that leaves the pair its VSD at ff_hot (y 0.24 V there). The untrimmed
+offset is 0.5 mV sigma (trim bench), against 1.2 mV in the first cut} 660 570 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 400 760 0 0 {name=RL4 w=1u l=154u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 730 0 0 {name=l91 lab=s4}
 C {lab_pin.sym} 400 790 0 0 {name=l92 lab=vss}
@@ -84,6 +85,7 @@ C {sg13g2_pr/rppd.sym} 1400 660 0 0 {name=R6 w=1u l=230u model=rppd body=vss spi
 C {lab_pin.sym} 1400 630 0 0 {name=l95 lab=s6}
 C {lab_pin.sym} 1400 690 0 0 {name=l96 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 800 200 0 0 {name=CTC model=cap_cmim w=18.3u l=18.3u m=1 spiceprefix=X}
+T {CTC: 0.5 pF on the tail node, a differential ground, so it holds tc against out's swing through M6C} 840 180 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 170 0 0 {name=l97 lab=tc}
 C {lab_pin.sym} 800 230 0 0 {name=l98 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 400 0 0 {name=MEQ l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -91,31 +93,33 @@ C {lab_pin.sym} 1020 370 0 0 {name=l29 lab=x}
 C {lab_pin.sym} 980 400 0 0 {name=l30 lab=eq}
 C {lab_pin.sym} 1020 430 0 0 {name=l31 lab=y}
 C {lab_pin.sym} 1020 400 0 0 {name=l32 lab=vss}
-T {MEQ: eq switch x to y, near minimum size
-for the least charge on x when eq falls} 1060 370 0 0 0.2 0.2 {}
+T {MEQ: eq switch x to y, near minimum size for the least charge on x when eq falls; eq lasts the first
+half cycle of each trial (the logic ends it on the falling edge)} 1060 370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 600 0 0 {name=M6 l=8u w=6.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 570 0 0 {name=l33 lab=m6}
 C {lab_pin.sym} 1380 600 0 0 {name=l34 lab=x}
 C {lab_pin.sym} 1420 630 0 0 {name=l35 lab=s6}
 C {lab_pin.sym} 1420 600 0 0 {name=l36 lab=vss}
-T {M6: second stage, W=3.3u L=3u: at x = y (eq) it sinks M7's current, so that the systematic offset
-is under 0.06 mV and out leaves eq near mid-rail (r3_comparator beside CI: 2.8u left out at the top
-rail and -0.31 mV; 3.4u the bottom and +0.08 mV). L=3u tracks the L=8u mirror over the corners} 1460 600 0 0 0.2 0.2 {}
+T {M6: second stage 6.7u/8u over R6 (rppd 1u x 230u): a scaled copy of M3 with its resistor in the same
+ratio, so that x at balance tracks y when the bias moves with the code. The width sets the second
+stage's own balance at x = y: 6.5u and 6.9u moved the comparator's threshold after eq by up to
+1.4 and 1.8 nA at the DAC's nodes at the far corners (cmpdyn beside CI); 6.7u keeps it within 1.4 nA} 1460 600 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 400 0 0 {name=M6C l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 370 0 0 {name=l37 lab=out}
 C {lab_pin.sym} 1380 400 0 0 {name=l38 lab=tc}
 C {lab_pin.sym} 1420 430 0 0 {name=l39 lab=m6}
 C {lab_pin.sym} 1420 400 0 0 {name=l40 lab=vss}
-T {M6C: cascode on the tail node tc (a quiet CM node, 0.6 to 0.8 V): M6 sees the
-mirror's VDS (tracking) and no Miller gain from out onto x} 1460 390 0 0 0.2 0.2 {}
+T {M6C: cascode on the tail node tc (0.49 to 0.71 V): M6 sees a steady VDS and out no Miller path onto
+x. tc carries CTC: without it out's swing in trim mode moved tc through M6C and the comparator oscillated} 1460 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=M7 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 -30 0 0 {name=l41 lab=vdd}
 C {lab_pin.sym} 1380 0 0 0 {name=l42 lab=pb}
 C {lab_pin.sym} 1420 30 0 0 {name=l43 lab=n7}
 C {lab_pin.sym} 1420 0 0 0 {name=l44 lab=vdd}
-T {M7: second-stage load, W/L = 1 against MPB's 0.5 (~1.7 x ipt). Small (4 um2) because its
-gate loads pb: with the DAC's gates, pb's pole (gm(MPB) / C(pb)) stays near 2 MHz, above the
-loop crossover; the cascode M7C supplies the output resistance} 1460 -60 0 0 0.2 0.2 {}
+T {M7, M7C: second-stage load, a self-cascode with both gates on pb: M7 (W/L 1 against MPB's 0.5, ~1.7 x
+ipt) sits in triode by design (VSD 0.09 to 0.12 V) and M7C above it is saturated. out = pg leaves ~0.35 V
+at ff_hot, room for one saturated PMOS, and the pair gives the output resistance of a cascode.
+Run-mode gain 92.0 / 92.9 / 87.2 dB (tt / ss_cold / ff_hot, loop bench)} 1460 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 200 0 0 {name=M7C l=2u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 170 0 0 {name=l45 lab=n7}
 C {lab_pin.sym} 1380 200 0 0 {name=l46 lab=pb}
@@ -138,17 +142,15 @@ low-impedance diode node at x's run level} 1060 870 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 800 0 0 {name=CC model=cap_cmim w=54.7u l=54.7u m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 770 0 0 {name=l69 lab=cx}
 C {lab_pin.sym} 1400 830 0 0 {name=l70 lab=cc}
-T {CC: Miller cap 4.5 pF (cmim 54.7 x 54.7 um), top plate on the x side. Two paths close the
-loop: the Miller path (vb - va) and the bias path (va, the core's MP, pb, M7), which is ~2x
-stronger above 100 kHz. 4.5 pF gives PM 85.4 / 88.8 / 92.6 deg (ss_cold / tt / ff_hot; loop bench,
-CI run, with C_hold 4 pF on pg); with C_hold 2 pF, block runs while designing (not kept) gave 66 / 74 / 81 deg,
-and 3 pF gave 60 deg at ss_cold} 1440 760 0 0 0.2 0.2 {}
+T {CC: Miller cap 4.5 pF (cmim 54.7 x 54.7 um), top plate on the x side. Two paths close the loop: the
+Miller path (vb - va) and the bias path (va, the core's MP, pb, M7). PM 73.8 / 75.3 / 73.5 deg at tt /
+ss_cold / ff_hot (loop bench). With the first larger diodes and an undegenerated mirror 4.5 pF gave 47 deg
+and 9.6 pF was needed; the degenerated mirror took two thirds of the loop gain} 1440 760 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1400 1000 0 0 {name=RZ w=0.5u l=300u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 970 0 0 {name=l71 lab=cc}
 C {lab_pin.sym} 1400 1030 0 0 {name=l72 lab=cz}
-T {RZ: nulling resistor 130 kohm rppd (~1.1 / gm6): the zero moves to the left half plane,
-near the output pole gm6 / C(pg); chosen by a sweep of PM over 100 to 260 kohm
-(a block run while designing, with C_hold 2 pF; not kept)} 1440 990 0 0 0.2 0.2 {}
+T {RZ: nulling resistor 0.5u x 300u rppd (~156 kohm): the zero sits in the left half plane near the output
+pole; 250u gave 70.6 deg at tt (loop bench with RZ edited in a copy, a side run)} 1440 990 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1000 0 0 {name=MS3N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 970 0 0 {name=l73 lab=cz}
 C {lab_pin.sym} 1780 1000 0 0 {name=l74 lab=trimb}
