@@ -56,13 +56,13 @@ test: all test-rules
 
 # the layout rule margins need a Python with the klayout module
 KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
-LAYOUTS    := stb_core stb_opamp
+DRAWN      := stb_core stb_opamp
 
 test-rules:
 	KLAYOUT_PY=$(KLAYOUT_PY) bash tests/rules/run.sh
 
 rules:
-	@rc=0; for c in $(LAYOUTS); do \
+	@rc=0; for c in $(DRAWN); do \
 	  echo "== $$c"; $(KLAYOUT_PY) layout/rule_margins.py build/gds/$$c.gds $$c || rc=1; \
 	done; exit $$rc
 
@@ -74,3 +74,23 @@ check: test
 
 clean:
 	rm -rf build
+
+# ---- drawn cells: Magic scripts in layout/, GDS in build/gds/ ----
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/stb_*.tcl))
+
+.PHONY: layout
+layout: $(LAYOUTS)
+
+# Magic runs in its own folder with stdin closed, so a script error ends the run instead of waiting at a
+# prompt. Magic writes rppd without EXTBlock, which both the kit's DRC and a GDS read-back need.
+build/gds/%.gds: layout/%.tcl layout/extblock.py
+	@command -v magic >/dev/null && command -v klayout >/dev/null || { echo "make: layout needs magic and klayout" >&2; exit 1; }
+	@rm -rf $@ build/layout/$* && mkdir -p build/layout/$* build/gds
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null >magic.log 2>&1
+	@grep -q '^$*: ' build/layout/$*/magic.log && test -s build/layout/$*/$*.gds || { echo "make: Magic wrote no $*.gds (build/layout/$*/magic.log)" >&2; exit 1; }
+	klayout -b -r layout/extblock.py -rd gds=build/layout/$*/$*.gds
+	mv build/layout/$*/$*.gds $@
+
+check: layout
+rules: layout
