@@ -127,15 +127,3 @@ bias diode pb: 0.40 uA at 0 C to 0.52 uA at 85 C (tt; core bench, CI run). Its V
 against M4's 0.19 to 0.28 V, so it carries 1.15 / 1.21 / 1.25 x M4 at ss_cold / tt / ff_hot
 (1.12 to 1.28 over the passive crossings). A cascode on vcp centred that (0.94 to 1.11) but spread
 it over the crossings (0.90 to 1.16), since vcp follows vdd and the PMOS, so MP is left bare} 840 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 300 0 0 {name=Cwa model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 1000 270 0 0 {name=l63 lab=va}
-C {lab_pin.sym} 1000 330 0 0 {name=l64 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1100 300 0 0 {name=Cwb model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 1100 270 0 0 {name=l65 lab=vb}
-C {lab_pin.sym} 1100 330 0 0 {name=l66 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1200 300 0 0 {name=Cw5 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 1200 270 0 0 {name=l67 lab=n5}
-C {lab_pin.sym} 1200 330 0 0 {name=l68 lab=vss}
-T {Wire loads (kit cparasitic), estimated: va reaches M4, R2a, MP, the op-amp input switches
-and the start-up sense (~150 um, 15 fF); vb reaches R1, R2b and its input switch (~80 um, 8 fF);
-n5 runs from R1 round the M5 array (~80 um, 8 fF)} 1000 350 0 0 0.2 0.2 {}

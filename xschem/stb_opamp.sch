@@ -161,34 +161,3 @@ C {lab_pin.sym} 1820 1230 0 0 {name=l79 lab=out}
 C {lab_pin.sym} 1820 1200 0 0 {name=l80 lab=vdd}
 T {MS3N, MS3P: TG from Cc (through Rz) to out, off in trim mode: Cc floats and holds
 pg - y, so out carries only ~30 fF as a comparator, and on return Cc presets out near pg} 1840 1170 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2200 0 0 0 {name=CWX model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2200 -30 0 0 {name=l81 lab=x}
-C {lab_pin.sym} 2200 30 0 0 {name=l82 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2300 0 0 0 {name=CWY model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2300 -30 0 0 {name=l83 lab=y}
-C {lab_pin.sym} 2300 30 0 0 {name=l84 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2400 0 0 0 {name=CWO model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2400 -30 0 0 {name=l85 lab=out}
-C {lab_pin.sym} 2400 30 0 0 {name=l86 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2500 0 0 0 {name=CWTC model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 2500 -30 0 0 {name=l87 lab=tc}
-C {lab_pin.sym} 2500 30 0 0 {name=l88 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2600 0 0 0 {name=CWTP model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 2600 -30 0 0 {name=l89 lab=tp}
-C {lab_pin.sym} 2600 30 0 0 {name=l90 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2700 0 0 0 {name=CWTN model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 2700 -30 0 0 {name=l91 lab=tn}
-C {lab_pin.sym} 2700 30 0 0 {name=l92 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2200 200 0 0 {name=CWPB model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2200 170 0 0 {name=l93 lab=pb}
-C {lab_pin.sym} 2200 230 0 0 {name=l94 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2400 200 0 0 {name=CWCX model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2400 170 0 0 {name=l97 lab=cx}
-C {lab_pin.sym} 2400 230 0 0 {name=l98 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2500 200 0 0 {name=CWCZ model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2500 170 0 0 {name=l99 lab=cz}
-C {lab_pin.sym} 2500 230 0 0 {name=l100 lab=vss}
-T {Wire loads (kit cparasitic), estimated: x reaches M1, M4, M6, MS1, MEQ (~50 um, 5 fF);
-y reaches M2, M3, M4, MS2, MEQ (5 fF); out leaves the cell to S_loop, the NAND2 and the kick
-drain (5 fF inside); tc reaches MT, RS1, RS2, M6C and the DAC (4 fF); tp, tn the pair, Rs and
-the DAC (3 fF each); pb reaches MPB, MT, M7, M7C and the DAC (5 fF); cx, cz are short runs (2 fF)} 2200 270 0 0 0.2 0.2 {}
