@@ -1,22 +1,20 @@
 # stb_core: the reference core, drawn for Magic (run by `make layout`)
 
 # sizes
-set unit_w 4
-set unit_l 4
-set r1_length 365
-set r2_length 880
-set res_w 0.5
-set ma_w 8
-set ma_l 4
+set unit_w 3
+set unit_l 6
+set ma_w 12
+set ma_l 6
 set mac_w 8
 set mac_l 1
-set ma_fingers 1
-set segment_min 45
-set segment_max 80
+set res_w 0.5
+set segment 56.25
+set r1_segments 8
+set r2_segments 13
+set rd_w 1
+set rd_length 350
+set rd_segments 4
 
-# The unit rings are shared between neighbours, so the pitch is set by the
-# ring line: 0.70 um beyond the contact strip (0.19 um from the gate edge).
-proc ring_half {l} { return [expr {$l / 2.0 + 0.70}] }
 proc snap {v} { return [expr {round($v / 0.005) * 0.005}] }
 
 proc rect {layer x1 y1 x2 y2} {
@@ -34,23 +32,22 @@ proc vwire {layer x y1 y2 {width 0.3}} {
     rect $layer [expr {$x - $h}] [expr {min($y1, $y2) - $h}] [expr {$x + $h}] [expr {max($y1, $y2) + $h}]
 }
 
-proc via {type x y} {
-    rect $type [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+proc via {type x y {wx 0.3} {wy 0.3}} {
+    rect $type [expr {$x - $wx / 2.0}] [expr {$y - $wy / 2.0}] [expr {$x + $wx / 2.0}] [expr {$y + $wy / 2.0}]
 }
 
-proc place {inst x y {flip 0}} {
+# metal1 to metal4 at one point; pads of 0.4 um meet the metal2 and metal3 area rules
+proc stack {x y} {
+    foreach v {via1 via2 via3} { via $v $x $y 0.4 0.4 }
+}
+
+proc place {inst x y {orient {}}} {
     select cell $inst
-    if {$flip} { sideways }
+    foreach step $orient { $step }
     set b [box values]
     set w [expr {[lindex $b 2] - [lindex $b 0]}]
     set h [expr {[lindex $b 3] - [lindex $b 1]}]
     move to [snap [expr {$x - $w / 2.0}]]um [snap [expr {$y - $h / 2.0}]]um
-}
-
-proc mos {inst type w l x y flip args} {
-    box values 0 0 0 0
-    magic::gencell sg13g2::$type $inst w $w l $l nf 1 guard 1 {*}$args
-    place $inst $x $y $flip
 }
 
 proc label_port {name layer x y index} {
@@ -62,345 +59,388 @@ proc label_port {name layer x y index} {
 load stb_core -silent
 box values 0 0 0 0
 
-# Relative to a unit's centre, the drain and source contact strips sit at
-# -/+ (l/2 + 0.19), the gate contacts at +/- (w/2 + 0.22) and the ring line at
-# +/- (w/2 + 0.59). The tracks through a unit below need w of 3.5 um or more.
+# ---- units ----
+# A unit is one kit device with its own guard ring; neighbours of one width
+# share the ring line, 0.70 um beyond the contact strips (0.19 um from the
+# gate edge). The gate contacts sit at +/- (w/2 + 0.22), the ring at +/- (w/2 + 0.59).
+proc ring_half {l} { return [expr {$l / 2.0 + 0.70}] }
 proc ring_y {w} { return [expr {$w / 2.0 + 0.59}] }
-proc gate_y {w} { return [expr {$w / 2.0 + 0.22}] }
-foreach w [list $unit_w [expr {$ma_w / double($ma_fingers)}] [expr {$mac_w / double($ma_fingers)}]] {
-    if {$w < 3.5} { error "stb_core: units narrower than 3.5 um leave no room for the tracks" }
+
+proc unit {inst type w l x y flip args} {
+    global ux uy uw ul ud
+    box values 0 0 0 0
+    magic::gencell sg13g2::$type $inst w $w l $l nf 1 guard 1 {*}$args
+    place $inst $x $y [expr {$flip ? "sideways" : ""}]
+    set ux($inst) $x
+    set uy($inst) $y
+    set uw($inst) $w
+    set ul($inst) $l
+    set ud($inst) [expr {$flip ? 1 : -1}]
 }
 
-# Ties of a unit to its own ring (metal1): side -1 is the left strip
-proc tie_strip {x y w l side} {
-    set s [expr {$side * ($l / 2.0 + 0.19)}]
-    set r [expr {$side * [ring_half $l]}]
-    set h [expr {$w / 2.0 - 0.2}]
-    rect m1 [expr {min($s, $r) + $x}] [expr {$y - $h}] [expr {max($s, $r) + $x}] [expr {$y + $h}]
+# drain or source strip x, gate strip y (side +1 top)
+proc strip {inst term} {
+    global ux ul ud
+    set s [expr {$term eq "D" ? $ud($inst) : -$ud($inst)}]
+    return [expr {$ux($inst) + $s * ($ul($inst) / 2.0 + 0.19)}]
+}
+proc gate_y {inst side} {
+    global uy uw
+    return [expr {$uy($inst) + $side * ($uw($inst) / 2.0 + 0.22)}]
 }
 
-proc tie_gate {x y w} {
-    set g [gate_y $w]
-    rect m1 [expr {$x - 0.5}] [expr {$y + $g - 0.02}] [expr {$x + 0.5}] [expr {$y + $g + 0.38}]
-    rect m1 [expr {$x - 0.5}] [expr {$y - $g - 0.38}] [expr {$x + 0.5}] [expr {$y - $g + 0.02}]
+proc tie {inst term} {
+    global ux uy uw ul
+    set x [strip $inst $term]
+    set r [expr {$ux($inst) + ($x > $ux($inst) ? 1 : -1) * [ring_half $ul($inst)]}]
+    set h [expr {$uw($inst) / 2.0 - 0.2}]
+    rect m1 [expr {min($x, $r)}] [expr {$uy($inst) - $h}] [expr {max($x, $r)}] [expr {$uy($inst) + $h}]
 }
 
-proc dummy {inst type x y w l} {
-    mos $inst $type $w $l $x $y 0 viasrc 0 viadrn 0 viagate 0
-    tie_strip $x $y $w $l -1
-    tie_strip $x $y $w $l 1
-    tie_gate $x $y $w
+proc tie_gate {inst} {
+    global ux uy uw
+    foreach side {1 -1} {
+        set y [gate_y $inst $side]
+        rect m1 [expr {$ux($inst) - 0.5}] [expr {min($y - 0.02 * $side, $y + $side * 0.38)}] \
+            [expr {$ux($inst) + 0.5}] [expr {max($y - 0.02 * $side, $y + $side * 0.38)}]
+    }
 }
 
-# NMOS array: 5 x 5 units (M4 at the centre, the eight M5 around it, a ring
-# of dummies), and MP beside it in a sixth column with dummies in a seventh
+proc dummy {inst type w l x y} {
+    unit $inst $type $w $l $x $y 0 viasrc 0 viadrn 0 viagate 0
+    tie $inst D
+    tie $inst S
+    tie_gate $inst
+}
+
+# diode: the drain strip joined to both gate strips on metal2
+proc diode {inst} {
+    global ux uy uw ul ud
+    set x [strip $inst D]
+    set g [expr {$ux($inst) + $ud($inst) * ($ul($inst) / 2.0 - 0.15)}]
+    foreach side {1 -1} {
+        set y0 [expr {$uy($inst) + $side * ($uw($inst) / 2.0 - 0.1)}]
+        set y1 [expr {$uy($inst) + $side * ($uw($inst) / 2.0 + 0.365)}]
+        rect m2 [expr {min($x, $g) - 0.1}] [expr {min($y0, $y1)}] [expr {max($x, $g) + 0.1}] [expr {max($y0, $y1)}]
+    }
+}
+
+# A row of units from x0, each {inst kind w l flip}. Units of unequal width
+# get rings of their own, 0.6 um apart and joined on metal1, because the
+# contacts of a shared ring line would not line up (Cnt.b).
+proc row {y x0 units type} {
+    set x $x0
+    set last_w ""
+    foreach u $units {
+        lassign $u inst kind w l flip
+        if {$last_w ne "" && abs($w - $last_w) > 1e-6} {
+            hwire m1 $y $x [expr {$x + 0.6}]
+            set x [expr {$x + 0.6}]
+        }
+        set last_w $w
+        set x [expr {$x + [ring_half $l]}]
+        switch $kind {
+            dummy { dummy $inst $type $w $l $x $y }
+            source_tied { unit $inst $type $w $l $x $y $flip viasrc 0; tie $inst S }
+            default { unit $inst $type $w $l $x $y $flip }
+        }
+        set x [expr {$x + [ring_half $l]}]
+    }
+    return $x
+}
+
+# a metal3 track through terminals {inst D|S|G|Gb}; a gate strip off the
+# track's line is reached by a metal3 stub
+proc track {y terms} {
+    global ux
+    set xs {}
+    foreach t $terms {
+        lassign $t inst term
+        if {$term eq "G" || $term eq "Gb"} {
+            set x $ux($inst)
+            set yg [gate_y $inst [expr {$term eq "G" ? 1 : -1}]]
+            via via2 $x $yg
+            if {abs($yg - $y) > 0.001} { vwire m3 $x $yg $y }
+        } else {
+            set x [strip $inst $term]
+            via via2 $x $y
+        }
+        lappend xs $x
+    }
+    hwire m3 $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+    return $xs
+}
+
+# ---- NMOS array ----
+# Bottom row first, "-" a dummy. M4 sits at the centre of the eight M5 units
+# inside a ring of dummies, and MP in a column beside it between dummies of its own.
+set array {
+    {-   -   -   -   -  -  -}
+    {-   M5a M5b M5c -  -  -}
+    {-   M5d M4  M5e -  MP -}
+    {-   M5f M5g M5h -  -  -}
+    {-   -   -   -   -  -  -}
+}
+# the diodes' drain nets
+set diode_net {M4 va M5a n5 M5b n5 M5c n5 M5d n5 M5e n5 M5f n5 M5g n5 M5h n5}
+
 set pitch_x [expr {2 * [ring_half $unit_l]}]
 set pitch_y [expr {2 * [ring_y $unit_w]}]
 proc xc {c} { global pitch_x; return [expr {$c * $pitch_x}] }
 proc yc {r} { global pitch_y; return [expr {$r * $pitch_y}] }
-set strip [expr {$unit_l / 2.0 + 0.19}]
-
-set m5_names {a b c d e f g h}
-set k 0
-for {set r 0} {$r < 5} {incr r} {
-    for {set c 0} {$c < 7} {incr c} {
-        set x [xc $c]
-        set y [yc $r]
-        if {$r >= 1 && $r <= 3 && $c >= 1 && $c <= 3} {
-            if {$r == 2 && $c == 2} {
-                set inst M4
-            } else {
-                set inst M5[lindex $m5_names $k]
-                incr k
-            }
-            # diode: drain strip to both gate strips on metal2
-            mos $inst sg13_lv_nmos $unit_w $unit_l $x $y 0 viasrc 0
-            tie_strip $x $y $unit_w $unit_l 1
-            set y0 [expr {$unit_w / 2.0 - 0.1}]
-            set y1 [expr {$unit_w / 2.0 + 0.365}]
-            rect m2 [expr {$x - $strip - 0.1}] [expr {$y + $y0}] [expr {$x - $unit_l / 2.0 + 0.15}] [expr {$y + $y1}]
-            rect m2 [expr {$x - $strip - 0.1}] [expr {$y - $y1}] [expr {$x - $unit_l / 2.0 + 0.15}] [expr {$y - $y0}]
-        } elseif {$r == 2 && $c == 5} {
-            mos MP sg13_lv_nmos $unit_w $unit_l $x $y 0 viasrc 0
-            tie_strip $x $y $unit_w $unit_l 1
-        } else {
-            dummy DN${r}_$c sg13_lv_nmos $x $y $unit_w $unit_l
+set rows [llength $array]
+set cols [llength [lindex $array 0]]
+for {set r 0} {$r < $rows} {incr r} {
+    for {set c 0} {$c < $cols} {incr c} {
+        set inst [lindex $array $r $c]
+        if {$inst eq "-"} {
+            dummy DN${r}_$c sg13_lv_nmos $unit_w $unit_l [xc $c] [yc $r]
+            continue
         }
+        unit $inst sg13_lv_nmos $unit_w $unit_l [xc $c] [yc $r] 0 viasrc 0
+        tie $inst S
+        if {[dict exists $diode_net $inst]} { diode $inst }
+        set cell_row($inst) $r
     }
 }
 set n_left [expr {[xc 0] - [ring_half $unit_l]}]
-set n_right [expr {[xc 6] + [ring_half $unit_l]}]
+set n_right [expr {[xc [expr {$cols - 1}]] + [ring_half $unit_l]}]
 set n_bottom [expr {[yc 0] - [ring_y $unit_w]}]
-set n_top [expr {[yc 4] + [ring_y $unit_w]}]
+set n_top [expr {[yc [expr {$rows - 1}]] + [ring_y $unit_w]}]
 
 # trunks on metal4, left of the blocks
 set x_va [expr {$n_left - 4.0}]
 set x_vb [expr {$n_left - 5.0}]
 set x_n5 [expr {$n_left - 6.0}]
-set trunk_top 0
-set trunk_bottom(va) 1e9
-set trunk_bottom(vb) 1e9
-set trunk_bottom(n5) 1e9
 proc to_trunk {net y xs} {
-    global x_$net trunk_bottom
+    global x_$net trunk_y
     set xt [set x_$net]
     hwire m3 $y [tcl::mathfunc::min $xt {*}$xs] [tcl::mathfunc::max $xt {*}$xs]
     via via3 $xt $y
-    if {$y < $trunk_bottom($net)} { set trunk_bottom($net) $y }
+    lappend trunk_y($net) $y
 }
 
-# n5: metal3 track in rows 1 to 3, a via on every M5 drain strip
-foreach r {1 2 3} {
-    set y [expr {[yc $r] + 1.0}]
-    set last [expr {[xc 3] - $strip}]
-    foreach c {1 2 3} {
-        if {$r == 2 && $c == 2} continue
-        via via2 [expr {[xc $c] - $strip}] $y
+# n5: a metal3 track 1 um above the centre of each row, a via on every n5 drain strip.
+# va: the lower gate strips of M4 and MP, on one track along MP's row.
+set y_va [gate_y MP -1]
+set va_xs [list $ux(MP)]
+via via2 $ux(MP) $y_va
+dict for {inst net} $diode_net {
+    set r $cell_row($inst)
+    if {$net eq "n5"} {
+        set y [expr {[yc $r] + 1.0}]
+        via via2 [strip $inst D] $y
+        lappend n5_xs($r) [strip $inst D]
+    } else {
+        if {abs([gate_y $inst -1] - $y_va) > 0.001} { error "stb_core: $inst is off the va track" }
+        via via2 $ux($inst) $y_va
+        lappend va_xs $ux($inst)
     }
-    to_trunk n5 $y $last
 }
+foreach r [array names n5_xs] { to_trunk n5 [expr {[yc $r] + 1.0}] $n5_xs($r) }
+to_trunk va $y_va $va_xs
 
-# va: M4's and MP's lower gate strips
-set y_va [expr {[yc 2] - [gate_y $unit_w]}]
-via via2 [xc 2] $y_va
-via via2 [xc 5] $y_va
-to_trunk va $y_va [xc 5]
-
-# ipt: MP's drain strip, out to the right edge
-set y_ipt [yc 2]
-via via2 [expr {[xc 5] - $strip}] $y_ipt
-hwire m3 $y_ipt [expr {[xc 5] - $strip}] [expr {$n_right + 1.5}]
-label_port ipt m3 [expr {$n_right + 1.3}] $y_ipt 7
+# ipt: MP's drain strip, out to the right of the array
+set x_right [expr {$n_right + 5.0}]
+set y_ipt [yc $cell_row(MP)]
+via via2 [strip MP D] $y_ipt
+hwire m3 $y_ipt [strip MP D] $x_right
+label_port ipt m3 [expr {$x_right - 0.2}] $y_ipt 7
 label_port vss m1 $n_left [yc 0] 2
 
-# PMOS row between two dummies. Each mirror unit sits against its own cascode
-# (drain to source). With two fingers a device the row is MA MAc MB MBc and
-# the same mirrored, so both pairs are common-centroid; with one it is MA MAc
-# MBc MB, symmetric only.
-# One finger is the default because the output units in stb_mirror are single
-# 8 um fingers: two 4 um fingers carry 3.7% more than one 8 um finger at the
-# same VSG (tt, 0.43 V), so MA and MB in halves would mirror 3.7% low into the
-# outputs. Two fingers need MA, MB and the output units at ng=2 in the
-# schematics.
-set mirror_w [expr {$ma_w / double($ma_fingers)}]
-set cascode_w [expr {$mac_w / double($ma_fingers)}]
-set y_p [expr {$n_top + 0.18 + 0.6 + [ring_y [expr {max($mirror_w, $cascode_w)}]] + 0.46}]
-if {$ma_fingers == 2} {
-    set row {
-        {DPL dummy A 0} {MA1 mirror A 1} {MAc1 cascode A 1} {MB1 mirror B 1} {MBc1 cascode B 1}
-        {MBc2 cascode B 0} {MB2 mirror B 0} {MAc2 cascode A 0} {MA2 mirror A 0} {DPR dummy A 0}
-    }
-} else {
-    set row {{DPL dummy A 0} {MA1 mirror A 1} {MAc1 cascode A 1} {MBc1 cascode B 0} {MB1 mirror B 0} {DPR dummy A 0}}
-}
+# ---- PMOS row: MA and MB with their cascodes, between dummies ----
+# Mirror-symmetric, each mirror unit's drain facing its cascode's source.
+# The sources of MA and MB go to RDA and RDB; the well and rings are vdd.
+set prow [list [list DPL dummy $ma_w $ma_l 0] [list MA device $ma_w $ma_l 1] \
+    [list MAc device $mac_w $mac_l 1] [list MBc device $mac_w $mac_l 0] \
+    [list MB device $ma_w $ma_l 0] [list DPR dummy $ma_w $ma_l 0]]
 set width 0
-foreach u $row {
-    set l [expr {[lindex $u 1] eq "cascode" ? $mac_l : $ma_l}]
+set last_w ""
+foreach u $prow {
+    lassign $u inst kind w l
+    if {$last_w ne "" && abs($w - $last_w) > 1e-6} { set width [expr {$width + 0.6}] }
+    set last_w $w
     set width [expr {$width + 2 * [ring_half $l]}]
 }
-set x [expr {([xc 0] + [xc 6]) / 2.0 - $width / 2.0}]
-set p_left $x
-foreach u $row {
-    lassign $u inst kind side flip
-    lappend units($kind,$side) $inst
-    set l [expr {$kind eq "cascode" ? $mac_l : $ma_l}]
-    set x [expr {$x + [ring_half $l]}]
-    set px($inst) $x
-    # side of the drain strip: left unless flipped
-    set dside [expr {$flip ? 1 : -1}]
-    set ds($inst) [expr {$x + $dside * ($l / 2.0 + 0.19)}]
-    set ss($inst) [expr {$x - $dside * ($l / 2.0 + 0.19)}]
-    switch $kind {
-        dummy {
-            dummy $inst sg13_lv_pmos $x $y_p $mirror_w $l
-        }
-        mirror {
-            mos $inst sg13_lv_pmos $mirror_w $l $x $y_p $flip viasrc 0
-            tie_strip $x $y_p $mirror_w $l [expr {-$dside}]
-        }
-        cascode {
-            mos $inst sg13_lv_pmos $cascode_w $l $x $y_p $flip
-        }
-    }
-    set x [expr {$x + [ring_half $l]}]
-}
-set p_right $x
+set p_half [ring_y [expr {max($ma_w, $mac_w)}]]
+set y_p [expr {$n_top + 0.18 + 0.6 + $p_half + 0.46}]
+set p_left [expr {[xc [expr {($cols - 1) / 2.0}]] - $width / 2.0}]
+set p_right [row $y_p $p_left $prow sg13_lv_pmos]
+set p_top [expr {$y_p + $p_half}]
 
-# PMOS row tracks on metal3: gates at the gate strips, the four drain nets between
-set y_pg [expr {$y_p + [gate_y $mirror_w]}]
-set y_vcp [expr {$y_p - [gate_y $cascode_w]}]
-set y_ma [expr {$y_p + 1.4}]
-set y_mb [expr {$y_p - 1.4}]
+set x_port [expr {$x_n5 - 1.5}]
+foreach {net y terms} [list \
+        pg [gate_y MA 1] {{MA G} {MB G}} \
+        vcp [gate_y MAc -1] {{MAc Gb} {MBc Gb}} \
+        ma [expr {$y_p + 1.4}] {{MA D} {MAc S}} \
+        mb [expr {$y_p - 1.4}] {{MBc S} {MB D}}] {
+    set xs [track $y $terms]
+    if {$net in {pg vcp}} {
+        hwire m3 $y $x_port [tcl::mathfunc::min {*}$xs]
+        label_port $net m3 [expr {$x_port + 0.2}] $y [expr {$net eq "pg" ? 3 : 4}]
+    }
+}
 set y_pva [expr {$y_p + 0.47}]
 set y_pvb [expr {$y_p - 0.47}]
-foreach {side y_m y_d net} [list A $y_ma $y_pva va B $y_mb $y_pvb vb] {
-    set xs {}
-    set xd {}
-    foreach i $units(mirror,$side) { via via2 $px($i) $y_pg; via via2 $ds($i) $y_m; lappend xs $ds($i) }
-    foreach i $units(cascode,$side) {
-        via via2 $px($i) $y_vcp
-        via via2 $ss($i) $y_m
-        via via2 $ds($i) $y_d
-        lappend xs $ss($i)
-        lappend xd $ds($i)
-    }
-    hwire m3 $y_m [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
-    to_trunk $net $y_d $xd
-}
-set x_gate_port [expr {$x_n5 - 1.5}]
-hwire m3 $y_pg $x_gate_port [tcl::mathfunc::max {*}[lmap i [concat $units(mirror,A) $units(mirror,B)] {set px($i)}]]
-hwire m3 $y_vcp $x_gate_port [tcl::mathfunc::max {*}[lmap i [concat $units(cascode,A) $units(cascode,B)] {set px($i)}]]
-label_port pg m3 [expr {$x_gate_port + 0.2}] $y_pg 3
-label_port vcp m3 [expr {$x_gate_port + 0.2}] $y_vcp 4
+via via2 [strip MAc D] $y_pva
+via via2 [strip MBc D] $y_pvb
+to_trunk va $y_pva [strip MAc D]
+to_trunk vb $y_pvb [strip MBc D]
 label_port vdd m1 $p_left $y_p 1
-set trunk_top [expr {$y_p + 0.47}]
 
-# Resistors: R1, R2a and R2b as equal segments of one width, interleaved in
-# a row that is mirror-symmetric about its middle, with a dummy at each end.
-# R2a and R2b have n2 segments each (n2 even), R1 n1; n2 is chosen so that
-# the R1 and R2 segments come closest in length.
-set best 1e9
-for {set n2 2} {$n2 < 400} {incr n2 2} {
-    set s2 [expr {$r2_length / double($n2)}]
-    if {$s2 > $segment_max} continue
-    if {$s2 < $segment_min} break
-    set n1 [expr {max(1, round($r1_length / $s2))}]
-    set s1 [expr {$r1_length / double($n1)}]
-    set err [expr {abs($s1 - $s2) / $s2}]
-    if {$err < $best - 1e-6} { set best $err; set nseg(R2) $n2; set nseg(R1) $n1 }
-}
-set nseg(R2a) $nseg(R2)
-set nseg(R2b) $nseg(R2)
-set seg(R1) [expr {round($r1_length / double($nseg(R1)) / 0.01) * 0.01}]
-set seg(R2a) [expr {round($r2_length / double($nseg(R2)) / 0.01) * 0.01}]
-set seg(R2b) $seg(R2a)
-puts "stb_core: R1 $nseg(R1) x $seg(R1) um, R2a and R2b $nseg(R2) x $seg(R2a) um"
+# sa, sb out to the right on metal3, then on metal4 to the resistors
+set x_vdd [expr {$n_right + 1.5}]
+set x_sa [expr {$n_right + 2.5}]
+set x_sb [expr {$n_right + 3.5}]
+set y_psa [expr {$y_p + 3.0}]
+set y_psb [expr {$y_p - 3.0}]
+via via2 [strip MA S] $y_psa
+hwire m3 $y_psa [strip MA S] $x_sa
+via via3 $x_sa $y_psa
+via via2 [strip MB S] $y_psb
+hwire m3 $y_psb [strip MB S] $x_sb
+via via3 $x_sb $y_psb
+hwire m1 $y_p $p_right $x_vdd
+stack $x_vdd $y_p
 
-# half of the row by largest deficit, then mirrored
-set want(R1) [expr {$nseg(R1) / 2}]
-set want(R2a) [expr {$nseg(R2) / 2}]
-set want(R2b) [expr {$nseg(R2) / 2}]
-set half_len [expr {$want(R1) + $want(R2a) + $want(R2b)}]
-foreach n {R1 R2a R2b} { set have($n) 0 }
-set half {}
-for {set i 1} {$i <= $half_len} {incr i} {
-    set pick ""
-    set most -1e9
-    foreach n {R2a R2b R1} {
-        if {$have($n) >= $want($n)} continue
-        set d [expr {$want($n) * $i / double($half_len) - $have($n)}]
-        if {$d > $most + 1e-9} { set most $d; set pick $n }
-    }
-    lappend half $pick
-    incr have($pick)
-}
-set order $half
-if {$nseg(R1) % 2} { lappend order R1 }
-set order [concat D $order [lreverse $half] D]
-
-set res_pitch 1.32
-set seg_max [expr {max($seg(R1), $seg(R2a))}]
-set res_count [llength $order]
-set res_x0 [expr {([xc 0] + [xc 6]) / 2.0 - ($res_count - 1) * $res_pitch / 2.0}]
-set ring_res [expr {$seg_max / 2.0 + 1.76}]
-set track0 [expr {$ring_res + 0.8}]
-set track_pitch 0.8
-set track_index {R2a 0 R2b 1 R1 2 va 3 vb 4 n5 5}
-set y_res [expr {$n_bottom - 0.18 - 0.6 - ($track0 + 5 * $track_pitch + 0.15)}]
-
-for {set i 0} {$i < $res_count} {incr i} {
-    set n [lindex $order $i]
-    set x [expr {$res_x0 + $i * $res_pitch}]
-    set l [expr {$n eq "D" ? $seg_max : $seg($n)}]
-    box values 0 0 0 0
-    magic::gencell sg13g2::rppd R$i w $res_w l $l guard 0 bar 0
-    place R$i $x $y_res
-    set res_len($i) $l
-    lappend pos($n) $i
-}
-
-# ring around the resistors
-set rl [expr {$res_x0 - 0.43 - 1.15}]
-set rr [expr {$res_x0 + ($res_count - 1) * $res_pitch + 0.43 + 1.15}]
-set rb [expr {$y_res - $ring_res}]
-set rt [expr {$y_res + $ring_res}]
-foreach {x1 y1 x2 y2} [list $rl $rb $rr $rb $rl $rt $rr $rt $rl $rb $rl $rt $rr $rb $rr $rt] {
-    rect psd [expr {$x1 - 0.15}] [expr {$y1 - 0.15}] [expr {$x2 + 0.15}] [expr {$y2 + 0.15}]
-    rect psc [expr {$x1 - 0.08}] [expr {$y1 - 0.08}] [expr {$x2 + 0.08}] [expr {$y2 + 0.08}]
-    rect m1 [expr {$x1 - 0.15}] [expr {$y1 - 0.15}] [expr {$x2 + 0.15}] [expr {$y2 + 0.15}]
-}
-
-# joins of the resistor ring and the array's ring
-foreach x [list [expr {max($rl, $n_left)}] [expr {min($rr, $n_right)}]] {
-    vwire m1 $x $rt $n_bottom
-}
-
-# a head (side +1 top, -1 bottom) to a metal3 track, or to the ring (vss)
-proc stub {i side net} {
-    global res_x0 res_pitch y_res res_len ring_res track0 track_pitch track_index
-    set x [expr {$res_x0 + $i * $res_pitch}]
-    set yh [expr {$y_res + $side * ($res_len($i) / 2.0 + 0.24)}]
-    if {$net eq "vss"} {
-        set yt [expr {$y_res + $side * $ring_res}]
-        vwire m2 $x $yh $yt
-        via via1 $x $yt
-        return
-    }
-    set yt [expr {$y_res + $side * ($track0 + [dict get $track_index $net] * $track_pitch)}]
-    vwire m2 $x $yh $yt
-    via via2 $x $yt
-}
-proc track_y {side net} {
-    global y_res track0 track_pitch track_index
-    return [expr {$y_res + $side * ($track0 + [dict get $track_index $net] * $track_pitch)}]
-}
-
-foreach i $pos(D) { stub $i 1 vss; stub $i -1 vss }
-
-# chains: in from the top of the first segment, links alternate top and bottom
-set ends(R1) {vb n5}
-set ends(R2a) {va vss}
-set ends(R2b) {vb vss}
-set res_xmin 1e9
-foreach n {R1 R2a R2b} {
-    set p $pos($n)
-    set side 1
-    stub [lindex $p 0] $side [lindex $ends($n) 0]
-    set term([lindex $ends($n) 0],$n) [list [lindex $p 0] $side]
-    for {set k 0} {$k < [llength $p] - 1} {incr k} {
-        set side [expr {-$side}]
-        set a [lindex $p $k]
-        set b [lindex $p [expr {$k + 1}]]
-        stub $a $side $n
-        stub $b $side $n
-        hwire m3 [track_y $side $n] [expr {$res_x0 + $a * $res_pitch}] [expr {$res_x0 + $b * $res_pitch}]
-    }
-    set side [expr {-$side}]
-    set last [lindex $p end]
-    set net [lindex $ends($n) 1]
-    stub $last $side $net
-    set term($net,$n) [list $last $side]
-}
-
-# terminal nets: one track each, out to the trunks
-foreach net {va vb n5} {
-    foreach side {1 -1} {
-        set xs {}
-        foreach key [array names term $net,*] {
-            lassign $term($key) i s
-            if {$s == $side} { lappend xs [expr {$res_x0 + $i * $res_pitch}] }
+# ---- resistors ----
+# Equal segments of one width in a row inside a substrate ring (vss), with a
+# dummy at each end. A chain enters at the top of its first segment and its
+# links alternate below and above, on a metal3 track of its own. Each head
+# adds about 35 ohm um / w to the resistor (the kit's contact term).
+proc interleave {counts} {
+    set names [dict keys $counts]
+    set half_len 0
+    dict for {n c} $counts { set want($n) [expr {$c / 2}]; set have($n) 0; incr half_len $want($n) }
+    set half {}
+    for {set i 1} {$i <= $half_len} {incr i} {
+        set pick ""
+        set most -1e9
+        foreach n $names {
+            if {$have($n) >= $want($n)} continue
+            set d [expr {$want($n) * $i / double($half_len) - $have($n)}]
+            if {$d > $most + 1e-9} { set most $d; set pick $n }
         }
-        if {[llength $xs] == 0} continue
-        to_trunk $net [track_y $side $net] $xs
+        lappend half $pick
+        incr have($pick)
+    }
+    set middle {}
+    dict for {n c} $counts { if {$c % 2} { lappend middle $n } }
+    return [concat D $half $middle [lreverse $half] D]
+}
+
+# Returns the terminals (net -> {y x} on its track) and the block's edges.
+# Tracks are listed outward from the ring; a vss end goes to the ring.
+proc res_block {prefix x0 y_top w l order ends tracks} {
+    set pitch [expr {$w + 0.82}]
+    set ring [expr {$l / 2.0 + 1.76}]
+    set reach [expr {0.95 + 0.8 * ([llength $tracks] - 1)}]
+    set yc [expr {$y_top - $reach - $ring}]
+    set xl [expr {$x0 + 0.15}]
+    set edge [expr {1.33 + $w / 2.0}]
+    set count [llength $order]
+    set xr [expr {$xl + 2 * $edge + ($count - 1) * $pitch}]
+    for {set i 0} {$i < $count} {incr i} {
+        set x [expr {$xl + $edge + $i * $pitch}]
+        box values 0 0 0 0
+        magic::gencell sg13g2::rppd $prefix$i w $w l $l guard 0 bar 0
+        place $prefix$i $x $yc
+        lappend pos([lindex $order $i]) $x
+    }
+    set yb [expr {$yc - $ring}]
+    set yt [expr {$yc + $ring}]
+    foreach {x1 y1 x2 y2} [list $xl $yb $xr $yb $xl $yt $xr $yt $xl $yb $xl $yt $xr $yb $xr $yt] {
+        rect psd [expr {$x1 - 0.15}] [expr {$y1 - 0.15}] [expr {$x2 + 0.15}] [expr {$y2 + 0.15}]
+        rect psc [expr {$x1 - 0.08}] [expr {$y1 - 0.08}] [expr {$x2 + 0.08}] [expr {$y2 + 0.08}]
+        rect m1 [expr {$x1 - 0.15}] [expr {$y1 - 0.15}] [expr {$x2 + 0.15}] [expr {$y2 + 0.15}]
+    }
+    set result [dict create left $xl right $xr ring_bottom $yb ring_top $yt \
+        top $y_top bottom [expr {$yb - $reach}]]
+    set stub [list apply {{yc ring l tracks x side net} {
+        set yh [expr {$yc + $side * ($l / 2.0 + 0.24)}]
+        if {$net eq "vss"} {
+            set yt [expr {$yc + $side * $ring}]
+            vwire m2 $x $yh $yt
+            via via1 $x $yt
+            return $yt
+        }
+        set k [lsearch $tracks $net]
+        if {$k < 0} { error "res_block: no track for $net" }
+        set yt [expr {$yc + $side * ($ring + 0.8 + 0.8 * $k)}]
+        vwire m2 $x $yh $yt
+        via via2 $x $yt
+        return $yt
+    }} $yc $ring $l $tracks]
+    foreach x $pos(D) { {*}$stub $x 1 vss; {*}$stub $x -1 vss }
+    dict for {n e} $ends {
+        set p $pos($n)
+        set side 1
+        set y [{*}$stub [lindex $p 0] $side [lindex $e 0]]
+        dict lappend result [lindex $e 0] [list $y [lindex $p 0]]
+        for {set k 0} {$k < [llength $p] - 1} {incr k} {
+            set side [expr {-$side}]
+            set a [lindex $p $k]
+            set b [lindex $p [expr {$k + 1}]]
+            set y [{*}$stub $a $side $n]
+            {*}$stub $b $side $n
+            hwire m3 $y $a $b
+        }
+        set side [expr {-$side}]
+        set y [{*}$stub [lindex $p end] $side [lindex $e 1]]
+        dict lappend result [lindex $e 1] [list $y [lindex $p end]]
+    }
+    return $result
+}
+
+# R1, R2a and R2b interleaved under the array
+set order [interleave [dict create R2a $r2_segments R2b $r2_segments R1 $r1_segments]]
+set rx0 [expr {[xc [expr {($cols - 1) / 2.0}]] - ((([llength $order] - 1) * ($res_w + 0.82)) / 2.0 + 1.33 + $res_w / 2.0 + 0.15)}]
+set rr [res_block R $rx0 [expr {$n_bottom - 0.18 - 0.6}] $res_w $segment $order \
+    [dict create R2a {va vss} R2b {vb vss} R1 {vb n5}] {R2a R2b R1 va vb n5}]
+foreach net {va vb n5} {
+    foreach t [dict get $rr $net] {
+        lassign $t y x
+        lappend rterm($net,$y) $x
     }
 }
+foreach key [array names rterm] {
+    lassign [split $key ,] net y
+    to_trunk $net $y $rterm($key)
+}
+
+# array ring to the resistor ring, ending inside the ring line (0.16 um)
+foreach x [list [expr {max([dict get $rr left], $n_left)}] [expr {min([dict get $rr right], $n_right)}]] {
+    vwire m1 $x [dict get $rr ring_top] [expr {$n_bottom - 0.07}]
+}
+
+# RDA and RDB right of the blocks, from the top of the PMOS row down
+set rd_segment [expr {round($rd_length / double($rd_segments) / 0.01) * 0.01}]
+set rd [res_block RD [expr {$x_right + 1.0}] $p_top $rd_w $rd_segment \
+    [interleave [dict create RDA $rd_segments RDB $rd_segments]] \
+    [dict create RDA {vdd sa} RDB {vdd sb}] {RDA RDB vdd sa sb}]
+foreach {net x} [list vdd $x_vdd sa $x_sa sb $x_sb] {
+    set ys {}
+    foreach t [dict get $rd $net] {
+        lassign $t y xt
+        hwire m3 $y $x $xt
+        via via3 $x $y
+        lappend ys $y
+    }
+    set y_from [expr {$net eq "vdd" ? $y_p : ($net eq "sa" ? $y_psa : $y_psb)}]
+    vwire m4 $x $y_from [tcl::mathfunc::min {*}$ys]
+}
+puts "stb_core: R1 $r1_segments, R2a and R2b $r2_segments segments of $segment um; RDA and RDB $rd_segments of $rd_segment um"
+
+# resistor rings to the array ring
+set y_join [yc 0]
+hwire m1 $y_join $n_right [dict get $rd left]
 
 # trunks
 foreach net {va vb n5} {
-    vwire m4 [set x_$net] $trunk_bottom($net) [expr {$net eq "n5" ? [yc 3] + 1.0 : $trunk_top}]
+    vwire m4 [set x_$net] [tcl::mathfunc::min {*}$trunk_y($net)] [tcl::mathfunc::max {*}$trunk_y($net)]
 }
-label_port va m4 $x_va [expr {$trunk_top - 0.5}] 5
-label_port vb m4 $x_vb [expr {$trunk_top - 1.5}] 6
+label_port va m4 $x_va $y_pva 5
+label_port vb m4 $x_vb $y_pvb 6
 
 select top cell
 puts "stb_core: [box values]"

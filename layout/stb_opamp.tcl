@@ -1,21 +1,24 @@
 # stb_opamp: the two-stage Miller op-amp with its trim switches, drawn for Magic (run by `make layout`)
 
 # sizes
-set in_w 10
-set in_l 2
-set load_w 4
-set load_l 8
-set load_fingers 1
+set pair_w 32
+set pair_l 3
+set pair_fingers 4
+set tail_w 8
+set tail_l 4
+set tail_fingers 4
 set bias_w 2
 set bias_l 4
 set m7_w 2
 set m7_l 2
-set m7c_w 8
-set m7c_l 1
-set m6_w 3.3
-set m6_l 3
-set m6c_w 1
-set m6c_l 1
+set m7c_w 16
+set m7c_l 2
+set load_w 10
+set load_l 8
+set m6_w 6.7
+set m6_l 8
+set m6c_w 2
+set m6c_l 2
 set eq_w 0.3
 set eq_l 0.13
 set ms1_w 1
@@ -24,13 +27,22 @@ set ms2_w 0.3
 set ms2_l 0.13
 set ms3_w 1
 set ms3_l 0.13
-set res_w 0.5
-set rs_length 46
+set rs_w 1
+set rs_length 91
 set rs_segments 2
-set rz_length 250
-set rz_segment_max 25
+set rl_w 1
+set rl_length 154
+set rl_segments 4
+set r6_w 1
+set r6_length 230
+set r6_segments 5
+set rz_w 0.5
+set rz_length 300
+set rz_segments 6
 set cc_w 54.7
 set cc_l 54.7
+set ctc_w 18.3
+set ctc_l 18.3
 
 proc snap {v} { return [expr {round($v / 0.005) * 0.005}] }
 
@@ -77,9 +89,11 @@ load stb_opamp -silent
 box values 0 0 0 0
 
 # ---- units in rows ----
-# A unit is one kit device with its own guard ring; neighbours in a row share
-# the ring line, 0.70 um beyond the contact strips.
+# A unit is one finger of a kit device with its own guard ring; neighbours of
+# one width share the ring line, 0.70 um beyond the contact strips. The gate
+# contacts sit at +/- (w/2 + 0.22), the ring at +/- (w/2 + 0.59).
 proc ring_half {l} { return [expr {$l / 2.0 + 0.70}] }
+proc ring_y {w} { return [expr {$w / 2.0 + 0.59}] }
 
 proc unit {inst type w l x y flip args} {
     global ux uy uw ul ud
@@ -139,14 +153,14 @@ proc diode {inst} {
     }
 }
 
-# a track on metal3 through terminals: each is {inst D|S|G|Gb}; a gate strip
-# off the track's line is reached by a metal3 stub
+# a metal3 track through terminals {inst D|S|G|Gb}; a gate strip off the
+# track's line is reached by a metal3 stub
 proc track {y terms} {
+    global ux
     set xs {}
     foreach t $terms {
         lassign $t inst term
         if {$term eq "G" || $term eq "Gb"} {
-            global ux
             set x $ux($inst)
             set yg [gate_y $inst [expr {$term eq "G" ? 1 : -1}]]
             via via2 $x $yg
@@ -158,11 +172,12 @@ proc track {y terms} {
         lappend xs $x
     }
     hwire m3 $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+    return $xs
 }
 
 # A row of units from x0, each {inst kind w l flip}, with "gap D" for a well
 # break. Units of unequal width get rings of their own, 0.6 um apart and
-# joined on metal1, because the contacts of a shared ring line would not line up.
+# joined on metal1, because the contacts of a shared ring line would not line up (Cnt.b).
 proc row {y x0 units type} {
     set x $x0
     set last_w ""
@@ -186,7 +201,7 @@ proc row {y x0 units type} {
 }
 
 # trunks on metal4 left of the rows, one a net
-set trunk_nets {x y tc out tp tn}
+set trunk_nets {x y tc out tp tn s3 s4 s6}
 set i 0
 foreach n $trunk_nets { set x_trunk($n) [expr {-3.0 - $i}]; incr i }
 set port_x [expr {-3.0 - [llength $trunk_nets] - 1.0}]
@@ -202,87 +217,85 @@ proc to_port {name y x_from index layer} {
     label_port $name $layer [expr {$port_x + 0.2}] $y $index
 }
 
-# ---- row V: bias PMOS in the vdd well (MPB, MT, M7, M7C) ----
-# Every device is one finger as in the schematic: at these biases two 4 um
-# fingers carry 3 to 8% more than one 8 um finger at the same VGS.
-set units [list [list DV1 dummy $bias_w $bias_l 0] [list MPB source_tied $bias_w $bias_l 0] \
-    [list MT source_tied $bias_w $bias_l 0] [list M7 source_tied $m7_w $m7_l 0] \
-    [list M7C device $m7c_w $m7c_l 0] [list DV2 dummy $m7c_w $m7c_l 0]]
+# ---- row V: the pb devices in the vdd well ----
+# MT's four fingers stand two a side of MPB, which is one of them in size, so
+# the tail copies the bias diode 4:1. M7 and its cascode M7C close the row.
+set tail_unit [expr {$tail_w / double($tail_fingers)}]
+if {abs($tail_unit - $bias_w) > 1e-6} { error "stb_opamp: an MT finger must equal MPB" }
+set units [list [list DV1 dummy $bias_w $bias_l 0]]
+set tail_units {}
+for {set k 1} {$k <= $tail_fingers} {incr k} {
+    if {$k == $tail_fingers / 2 + 1} { lappend units [list MPB source_tied $bias_w $bias_l 0] }
+    lappend units [list MT$k source_tied $tail_unit $tail_l [expr {$k > $tail_fingers / 2}]]
+    lappend tail_units MT$k
+}
+lappend units [list DV2 dummy $bias_w $bias_l 0] [list M7 source_tied $m7_w $m7_l 1] [list M7C device $m7c_w $m7c_l 1]
+set v_half [expr {max($bias_w, $m7_w, $m7c_w) / 2.0}]
 set y_v 0
 set v_right [row $y_v 0 $units sg13_lv_pmos]
 diode MPB
-set v_half [expr {max($bias_w, $m7_w, $m7c_w) / 2.0}]
-set y_pb [expr {$y_v + $v_half + 0.22}]
-track $y_pb {{MPB G} {MT G} {M7 G} {M7C G}}
-to_port pb $y_pb $ux(MPB) 6 m3
+set y_pb [gate_y M7C 1]
+set xs [track $y_pb [concat {{MPB G}} [lmap u $tail_units {list $u G}] {{M7 G} {M7C G}}]]
+to_port pb $y_pb [tcl::mathfunc::min {*}$xs] 6 m3
 set y_tc_v [expr {$y_v + 0.52}]
-track $y_tc_v {{MT D}}
-to_trunk tc $y_tc_v [strip MT D]
+track $y_tc_v [lmap u $tail_units {list $u D}]
+to_trunk tc $y_tc_v [strip MT1 D]
 track $y_v {{M7 D} {M7C S}}
 set y_out_v [expr {$y_v - 0.52}]
 track $y_out_v {{M7C D}}
 to_trunk out $y_out_v [strip M7C D]
 set v_bottom [expr {$y_v - $v_half - 0.59}]
-label_port vdd m1 [expr {$ux(DV1) - [ring_half $bias_l]}] $y_v 1
+label_port vdd m1 0 $y_v 1
 
-# ---- row I: the input pair, ABBA, each device in its own well tied to its source ----
-set half_w [expr {$in_w / 2.0}]
+# ---- row I: the input pair ABBA, two fingers a group, each device in its own wells ----
+# The wells are tied to the sources (tp for M1, tn for M2), the dummies sit in M1's wells.
+set pair_unit [expr {$pair_w / double($pair_fingers)}]
 set well_gap 2.8
-set y_i [expr {$v_bottom - 0.46 - 1.9 - 0.46 - $half_w / 2.0 - 0.59}]
-set units [list [list DI1 dummy $half_w $in_l 0] [list M1a device $half_w $in_l 0] [list gap $well_gap] \
-    [list M2a device $half_w $in_l 0] [list M2b device $half_w $in_l 1] [list gap $well_gap] \
-    [list M1b device $half_w $in_l 1] [list DI2 dummy $half_w $in_l 0]]
+set y_i [expr {$v_bottom - 0.46 - 1.9 - 0.46 - $pair_unit / 2.0 - 0.59}]
+set units [list [list DI1 dummy $pair_unit $pair_l 0] [list M1a device $pair_unit $pair_l 0] \
+    [list M1b device $pair_unit $pair_l 1] [list gap $well_gap] \
+    [list M2a device $pair_unit $pair_l 0] [list M2b device $pair_unit $pair_l 1] \
+    [list M2c device $pair_unit $pair_l 0] [list M2d device $pair_unit $pair_l 1] [list gap $well_gap] \
+    [list M1c device $pair_unit $pair_l 0] [list M1d device $pair_unit $pair_l 1] \
+    [list DI2 dummy $pair_unit $pair_l 0]]
 set i_right [row $y_i 0 $units sg13_lv_pmos]
-foreach u {M1a M1b M2a M2b} { tie $u S }
+set m1_units {M1a M1b M1c M1d}
+set m2_units {M2a M2b M2c M2d}
+foreach u [concat $m1_units $m2_units] { tie $u S }
 set y_inp [gate_y M1a 1]
 set y_inn [gate_y M2a -1]
-track $y_inp {{M1a G} {M1b G}}
+track $y_inp [lmap u $m1_units {list $u G}]
 to_port inp $y_inp $ux(M1a) 3 m3
-track $y_inn {{M2a Gb} {M2b Gb}}
+track $y_inn [lmap u $m2_units {list $u Gb}]
 to_port inn $y_inn $ux(M2a) 4 m3
-foreach {net dy terms} [list x 1.35 {{M1a D} {M1b D}} tp 0.45 {{M1a S} {M1b S}} \
-        tn -0.45 {{M2a S} {M2b S}} y -1.35 {{M2a D} {M2b D}}] {
+foreach {net dy units term} [list x 1.35 $m1_units D tp 0.45 $m1_units S tn -0.45 $m2_units S y -1.35 $m2_units D] {
     set y [expr {$y_i + $dy}]
-    track $y $terms
-    to_trunk $net $y [strip [lindex $terms 0 0] [lindex $terms 0 1]]
+    set xs [track $y [lmap u $units {list $u $term}]]
+    to_trunk $net $y [tcl::mathfunc::min {*}$xs]
 }
-set i_bottom [expr {$y_i - $half_w / 2.0 - 0.59}]
+set i_bottom [expr {$y_i - $pair_unit / 2.0 - 0.59}]
 
-# ---- row L: the NMOS load M4 M3 between dummies, or ABBA in two fingers each ----
-# One finger is the default: two 2 um fingers carry 12% less than one 4 um
-# finger at the same VGS (tt), which would move y and with it M6's current,
-# tuned against M7 for the comparator's trip point. ABBA needs M3, M4 at ng=2.
-set load_unit [expr {$load_w / double($load_fingers)}]
-set y_l [expr {$i_bottom - 0.46 - 0.8 - $load_unit / 2.0 - 0.59}]
-if {$load_fingers == 2} {
-    set units [list [list DL1 dummy $load_unit $load_l 0] [list M4a source_tied $load_unit $load_l 0] \
-        [list M3a source_tied $load_unit $load_l 0] [list M3b source_tied $load_unit $load_l 1] \
-        [list M4b source_tied $load_unit $load_l 1] [list DL2 dummy $load_unit $load_l 0]]
-    set loads {M4a M3a M3b M4b}
-} else {
-    set units [list [list DL1 dummy $load_unit $load_l 0] [list M4a source_tied $load_unit $load_l 0] \
-        [list M3a source_tied $load_unit $load_l 1] [list DL2 dummy $load_unit $load_l 0]]
-    set loads {M4a M3a}
-}
+# ---- row L: the NMOS load M4 M3 between dummies, sources facing ----
+set y_l [expr {$i_bottom - 0.46 - 0.8 - $load_w / 2.0 - 0.59}]
+set units [list [list DL1 dummy $load_w $load_l 0] [list M4 device $load_w $load_l 0] \
+    [list M3 device $load_w $load_l 1] [list DL2 dummy $load_w $load_l 0]]
 set l_right [row $y_l 0 $units sg13_lv_nmos]
-set load_gates {}
-set load_drains {}
-foreach u $loads {
-    lappend load_gates [list $u G]
-    if {[string match M3* $u]} { diode $u } else { lappend load_drains [list $u D] }
+diode M3
+set y_y [gate_y M3 1]
+track $y_y {{M4 G} {M3 G}}
+to_trunk y $y_y $ux(M4)
+foreach {net dy term} {x 1.5 {M4 D} s4 0.5 {M4 S} s3 -0.5 {M3 S}} {
+    set y [expr {$y_l + $dy}]
+    set xs [track $y [list $term]]
+    to_trunk $net $y [lindex $xs 0]
 }
-set y_y [gate_y M3a 1]
-track $y_y $load_gates
-to_trunk y $y_y $ux([lindex $loads end])
-track $y_l $load_drains
-to_trunk x $y_l [strip [lindex $loads end] D]
-label_port vss m1 [expr {$ux(DL1) - [ring_half $load_l]}] $y_l 2
-set l_bottom [expr {$y_l - $load_unit / 2.0 - 0.59}]
+label_port vss m1 0 $y_l 2
+set l_bottom [expr {$y_l - $load_w / 2.0 - 0.59}]
 
 # ---- row M: second stage M6 with its cascode M6C, drain against source ----
 set m_half [expr {max($m6_w, $m6c_w) / 2.0}]
 set y_m [expr {$l_bottom - 0.8 - $m_half - 0.59}]
-set units [list [list M6 source_tied $m6_w $m6_l 1] [list M6C device $m6c_w $m6c_l 1]]
+set units [list [list M6 device $m6_w $m6_l 1] [list M6C device $m6c_w $m6c_l 1]]
 set m_right [row $y_m 0 $units sg13_lv_nmos]
 hwire m2 $y_m [strip M6 D] [strip M6C S]
 set y_x_m [gate_y M6 1]
@@ -293,14 +306,17 @@ track $y_tc_m {{M6C Gb}}
 to_trunk tc $y_tc_m $ux(M6C)
 track $y_m {{M6C D}}
 to_trunk out $y_m [strip M6C D]
+set y_s6 [expr {$y_m + 1.5}]
+track $y_s6 {{M6 S}}
+to_trunk s6 $y_s6 [strip M6 S]
 set m_bottom [expr {$y_m - $m_half - 0.59}]
 
 # ---- row S: the switches, turned so that drain and source leave up and down ----
 # Their own metal1 is too small for a via, so every terminal gets its own pad.
 # Narrow devices get their gate contacts moved out, so that the gate pad clears the drain and source pads.
-set sw_units [list [list MS3P sg13_lv_pmos $ms3_w $ms3_l out cz trim] [list gap 1.6] \
-    [list MEQ sg13_lv_nmos $eq_w $eq_l x y eq] [list MS1 sg13_lv_nmos $ms1_w $ms1_l x cx trimb] \
-    [list MS2 sg13_lv_nmos $ms2_w $ms2_l y cx trim] [list MS3N sg13_lv_nmos $ms3_w $ms3_l out cz trimb]]
+set sw_units [list [list MEQ sg13_lv_nmos $eq_w $eq_l x y eq] [list MS1 sg13_lv_nmos $ms1_w $ms1_l x cx trimb] \
+    [list MS2 sg13_lv_nmos $ms2_w $ms2_l y cx trim] [list MS3N sg13_lv_nmos $ms3_w $ms3_l out cz trimb] \
+    [list gap 1.6] [list MS3P sg13_lv_pmos $ms3_w $ms3_l out cz trim]]
 set sw_y_half [ring_half [tcl::mathfunc::max $eq_l $ms1_l $ms2_l $ms3_l]]
 set y_s [expr {$m_bottom - 0.8 - 3.3 - $sw_y_half}]
 set gate_track {trimb 0.52 eq 0 trim -0.52}
@@ -352,7 +368,8 @@ foreach u $sw_units {
     set x [expr {$x + $half}]
 }
 set s_right $x
-set s_port_x [expr {$s_right + 1.0}]
+set rows_right [tcl::mathfunc::max $v_right $i_right $l_right $m_right $s_right]
+set s_port_x [expr {$rows_right + 0.5}]
 foreach {net index} {trimb 8 eq 9 trim 7} {
     set y [expr {$y_s + [dict get $gate_track $net]}]
     hwire m3 $y [tcl::mathfunc::min {*}$gates($net)] $s_port_x
@@ -363,11 +380,24 @@ foreach {side net} {1 x 1 y 1 out -1 y} {
     set y [expr {$side > 0 ? [up_y $k] : [down_y $k]}]
     to_trunk $net $y [tcl::mathfunc::max {*}$chan($side,$net)]
 }
+set s_bottom [down_y 2]
 
-# ---- resistors: equal segments of one width in a row, dummies at the ends ----
-# A chain enters at the top of its first segment and its links alternate
-# below and above, one metal3 track for each resistor and each net a side.
-set res_pitch 1.32
+# vdd: row V's ring and MS3P's ring, joined on metal4 right of the rows
+set x_vdd [expr {$rows_right + 1.5}]
+# MS3P's ring is met at its corner, clear of the gate contact
+lassign $sw_ring(MS3P) x half
+set y_vdd_s [expr {$y_s + $sw_y_half}]
+foreach {xr yr} [list [expr {$x + $half}] $y_vdd_s $v_right $y_v] {
+    hwire m1 $yr $xr $x_vdd
+    stack $x_vdd $yr
+}
+vwire m4 $x_vdd $y_vdd_s $y_v
+
+# ---- resistors: rows of equal segments, each block in a substrate ring with a dummy at each end ----
+# All blocks share one centre line and one set of metal3 tracks above and
+# below, so that a terminal's track can run over the blocks to the trunks. A
+# chain enters at the top of its first segment and its links alternate below
+# and above. Each head adds 35 ohm um / w to the resistor (the kit's contact term).
 proc interleave {counts} {
     set names [dict keys $counts]
     set half_len 0
@@ -389,163 +419,172 @@ proc interleave {counts} {
     return [concat D $half $middle [lreverse $half] D]
 }
 
-proc res_block {prefix x0 y_top segs order ends tracks} {
-    global res_w res_pitch
-    set l_max 0
-    dict for {n l} $segs { set l_max [expr {max($l_max, $l)}] }
-    dict set segs D $l_max
-    set ring [expr {$l_max / 2.0 + 1.76}]
-    set yc [expr {$y_top - 0.95 - 0.8 * ([llength $tracks] - 1) - $ring}]
+proc segment {length count} { return [expr {round($length / double($count) / 0.01) * 0.01}] }
+set rs_seg [segment $rs_length $rs_segments]
+set rl_seg [segment $rl_length $rl_segments]
+set r6_seg [segment $r6_length $r6_segments]
+set rz_seg [segment $rz_length $rz_segments]
+set res_top {RL3 RL4 R6 RZ cc cz s6 s4 s3 tn tp tc}
+set res_bottom {RS1 RS2 RL3 RL4 R6 RZ}
+set ring_max [expr {max($rs_seg, $rl_seg, $r6_seg, $rz_seg) / 2.0 + 1.76}]
+proc res_track {side net} {
+    global res_top res_bottom res_yc ring_max
+    set k [lsearch [expr {$side > 0 ? $res_top : $res_bottom}] $net]
+    if {$k < 0} { error "stb_opamp: no resistor track for $net" }
+    return [expr {$res_yc + $side * ($ring_max + 0.8 + 0.8 * $k)}]
+}
+set res_yc [expr {$s_bottom - 0.95 - $ring_max - 0.8 * [llength $res_top]}]
+
+# Returns the terminals (net -> {y x} on its track) and the block's edges
+proc res_block {prefix x0 w l order ends} {
+    global res_yc
+    set pitch [expr {$w + 0.82}]
+    set ring [expr {$l / 2.0 + 1.76}]
     set xl [expr {$x0 + 0.15}]
+    set edge [expr {1.33 + $w / 2.0}]
     set count [llength $order]
-    set xr [expr {$xl + 2 * 1.58 + ($count - 1) * $res_pitch}]
+    set xr [expr {$xl + 2 * $edge + ($count - 1) * $pitch}]
     for {set i 0} {$i < $count} {incr i} {
-        set n [lindex $order $i]
-        set x [expr {$xl + 1.58 + $i * $res_pitch}]
-        set l [dict get $segs $n]
+        set x [expr {$xl + $edge + $i * $pitch}]
         box values 0 0 0 0
-        magic::gencell sg13g2::rppd $prefix$i w $res_w l $l guard 0 bar 0
-        place $prefix$i $x $yc
-        lappend pos($n) [list $x $l]
+        magic::gencell sg13g2::rppd $prefix$i w $w l $l guard 0 bar 0
+        place $prefix$i $x $res_yc
+        lappend pos([lindex $order $i]) $x
     }
-    foreach {y1 y2 x1 x2} [list [expr {$yc - $ring}] [expr {$yc - $ring}] $xl $xr [expr {$yc + $ring}] [expr {$yc + $ring}] $xl $xr \
-            [expr {$yc - $ring}] [expr {$yc + $ring}] $xl $xl [expr {$yc - $ring}] [expr {$yc + $ring}] $xr $xr] {
+    set yb [expr {$res_yc - $ring}]
+    set yt [expr {$res_yc + $ring}]
+    foreach {x1 y1 x2 y2} [list $xl $yb $xr $yb $xl $yt $xr $yt $xl $yb $xl $yt $xr $yb $xr $yt] {
         rect psd [expr {$x1 - 0.15}] [expr {$y1 - 0.15}] [expr {$x2 + 0.15}] [expr {$y2 + 0.15}]
         rect psc [expr {$x1 - 0.08}] [expr {$y1 - 0.08}] [expr {$x2 + 0.08}] [expr {$y2 + 0.08}]
         rect m1 [expr {$x1 - 0.15}] [expr {$y1 - 0.15}] [expr {$x2 + 0.15}] [expr {$y2 + 0.15}]
     }
-    set result [dict create]
-    # one head to its track, or to the ring for vss
-    set stub [list apply {{yc ring tracks x l side net} {
-        set yh [expr {$yc + $side * ($l / 2.0 + 0.24)}]
+    set result [dict create left $xl right $xr ring_bottom $yb ring_top $yt]
+    set stub [list apply {{ring l x side net} {
+        global res_yc
+        set yh [expr {$res_yc + $side * ($l / 2.0 + 0.24)}]
         if {$net eq "vss"} {
-            set yt [expr {$yc + $side * $ring}]
+            set yt [expr {$res_yc + $side * $ring}]
             vwire m2 $x $yh $yt
             via via1 $x $yt
             return $yt
         }
-        set yt [expr {$yc + $side * ($ring + 0.8 + 0.8 * [lsearch $tracks $net])}]
+        set yt [res_track $side $net]
         vwire m2 $x $yh $yt
         via via2 $x $yt
         return $yt
-    }} $yc $ring $tracks]
-    foreach p $pos(D) { {*}$stub {*}$p 1 vss; {*}$stub {*}$p -1 vss }
+    }} $ring $l]
+    foreach x $pos(D) { {*}$stub $x 1 vss; {*}$stub $x -1 vss }
     dict for {n e} $ends {
         set p $pos($n)
         set side 1
-        set yt [{*}$stub {*}[lindex $p 0] $side [lindex $e 0]]
-        dict lappend result [lindex $e 0] [list $yt [lindex $p 0 0]]
+        set y [{*}$stub [lindex $p 0] $side [lindex $e 0]]
+        dict lappend result [lindex $e 0] [list $y [lindex $p 0]]
         for {set k 0} {$k < [llength $p] - 1} {incr k} {
             set side [expr {-$side}]
             set a [lindex $p $k]
             set b [lindex $p [expr {$k + 1}]]
-            set yt [{*}$stub {*}$a $side $n]
-            {*}$stub {*}$b $side $n
-            hwire m3 $yt [lindex $a 0] [lindex $b 0]
+            set y [{*}$stub $a $side $n]
+            {*}$stub $b $side $n
+            hwire m3 $y $a $b
         }
         set side [expr {-$side}]
-        set yt [{*}$stub {*}[lindex $p end] $side [lindex $e 1]]
-        dict lappend result [lindex $e 1] [list $yt [lindex $p end 0]]
+        set y [{*}$stub [lindex $p end] $side [lindex $e 1]]
+        dict lappend result [lindex $e 1] [list $y [lindex $p end]]
     }
-    dict set result bottom [expr {$yc - $ring - 0.95 - 0.8 * ([llength $tracks] - 1)}]
-    dict set result right [expr {$xr + 0.15}]
     return $result
 }
 
-# net tracks of a block: each terminal's track out to x_to
-proc res_net {result net x_to} {
-    set ys {}
-    foreach t [dict get $result $net] {
-        lassign $t y x
-        lappend xs($y) $x
+# RS1 and RS2 ABBA, RL3 and RL4 interleaved, then R6 and RZ
+set x 0
+set blocks {}
+foreach {name w seg counts ends} [list \
+        rs $rs_w $rs_seg [dict create RS1 $rs_segments RS2 $rs_segments] [dict create RS1 {tc tp} RS2 {tc tn}] \
+        rl $rl_w $rl_seg [dict create RL3 $rl_segments RL4 $rl_segments] [dict create RL3 {s3 vss} RL4 {s4 vss}] \
+        r6 $r6_w $r6_seg [dict create R6 $r6_segments] [dict create R6 {s6 vss}] \
+        rz $rz_w $rz_seg [dict create RZ $rz_segments] [dict create RZ {cc cz}]] {
+    set block($name) [res_block [string toupper $name] $x $w $seg [interleave $counts] $ends]
+    set x [expr {[dict get $block($name) right] + 1.0}]
+    dict for {net ts} $block($name) {
+        if {$net in {left right ring_bottom ring_top vss}} continue
+        foreach t $ts { lappend res_term($net) $t }
     }
-    set out {}
-    foreach y [array names xs] {
-        hwire m3 $y [tcl::mathfunc::min $x_to {*}$xs($y)] [tcl::mathfunc::max $x_to {*}$xs($y)]
-        lappend out $y
-    }
-    return $out
+}
+puts "stb_opamp: RS1 and RS2 $rs_segments x $rs_seg um, RL3 and RL4 $rl_segments x $rl_seg um, R6 $r6_segments x $r6_seg um, RZ $rz_segments x $rz_seg um"
+foreach net {tp tn s3 s4 s6} {
+    foreach t $res_term($net) { to_trunk $net [lindex $t 0] [lindex $t 1] }
 }
 
-# RS1 and RS2, each in rs_segments equal segments, ABBA for two. Each segment
-# adds two contacts of 70 ohm (the kit's 35 ohm um over 0.5 um), so two
-# segments make RS 0.6% higher than the schematic's single resistor.
-set n_rs [expr {max(1, $rs_segments)}]
-set rs_seg [expr {round($rs_length / double($n_rs) / 0.01) * 0.01}]
-set y_rs_top [expr {[down_y 2] - 0.8}]
-set rs [res_block RS 0 $y_rs_top [dict create RS1 $rs_seg RS2 $rs_seg] \
-    [interleave [dict create RS1 $n_rs RS2 $n_rs]] [dict create RS1 {tc tp} RS2 {tc tn}] {tc tp tn RS1 RS2}]
-foreach net {tc tp tn} {
-    foreach y [res_net $rs $net [expr {$x_trunk($net) + 0.2}]] { to_trunk $net $y $x_trunk($net) }
-}
+# vss: the rings of rows L, M and S on their left ring line, down to the
+# resistors; row S's ring is met at its corners, clear of MEQ's gate contact
+vwire m1 0 $y_l [expr {$y_s + $sw_y_half}]
+vwire m1 0 [expr {$y_s - $sw_y_half}] [dict get $block(rs) ring_top]
 
-# RZ beside them, in an even count of segments so that both ends are on top
-set n_rz [expr {2 * max(1, int(ceil($rz_length / double($rz_segment_max) / 2.0)))}]
-set rz_seg [expr {round($rz_length / double($n_rz) / 0.01) * 0.01}]
-set rz_left [expr {[dict get $rs right] + 0.8}]
-set rz [res_block RZ $rz_left $y_rs_top [dict create RZ $rz_seg] \
-    [interleave [dict create RZ $n_rz]] [dict create RZ {cc cz}] {cc cz RZ}]
-puts "stb_opamp: RS1 and RS2 $n_rs x $rs_seg um, RZ $n_rz x $rz_seg um"
+# the blocks' rings
+foreach {a b} {rs rl rl r6 r6 rz} {
+    set y [expr {max([dict get $block($a) ring_bottom], [dict get $block($b) ring_bottom])}]
+    hwire m1 $y [dict get $block($a) right] [dict get $block($b) left]
+}
 
 # cz: RZ up to the switches on metal4
-set x_cz [expr {max([dict get $rs right], [dict get $rz right], $s_right) + 0.8}]
-set cz_ys [res_net $rz cz $x_cz]
+set x_cz [expr {$rows_right + 2.5}]
 set y_cz_s [down_y [dict get $down_track cz]]
 hwire m3 $y_cz_s [tcl::mathfunc::min {*}$chan(-1,cz)] $x_cz
-foreach y [concat $cz_ys $y_cz_s] { via via3 $x_cz $y 0.4 0.4 }
-vwire m4 $x_cz [tcl::mathfunc::min {*}$cz_ys $y_cz_s] [tcl::mathfunc::max {*}$cz_ys $y_cz_s]
+via via3 $x_cz $y_cz_s 0.4 0.4
+lassign [lindex $res_term(cz) 0] y xr
+hwire m3 $y $xr $x_cz
+via via3 $x_cz $y 0.4 0.4
+vwire m4 $x_cz $y $y_cz_s
 
-# ---- the Miller capacitor, right of the switches and resistors ----
-# Its top plate (cx) leaves on TopMetal1 to a TopVia1 outside the Metal5
-# plate, the bottom plate (cc) on a Metal5 tab; both drop to metal3 on metal4.
-set x_cap [expr {$x_cz + 4.0}]
-set cap_top [expr {$l_bottom - 1.0}]
-set plate_w [expr {$cc_w + 1.2}]
-set plate_h [expr {$cc_l + 1.2}]
-box values 0 0 0 0
-magic::gencell sg13g2::cap_cmim CC w $cc_w l $cc_l wmax 75 lmax 75
-place CC [expr {$x_cap + $plate_w / 2.0}] [expr {$cap_top - $plate_h / 2.0}]
-proc clamp {v lo hi} { return [expr {min(max($v, $lo), $hi)}] }
-set y_lo [expr {$cap_top - $plate_h + 2.0}]
-set y_hi [expr {$cap_top - 2.0}]
-
-set y_cx_s [down_y [dict get $down_track cx]]
-set x_tv [expr {$x_cap - 2.6}]
-set y_tab [clamp $y_cx_s $y_lo $y_hi]
-rect m6 [expr {$x_tv - 0.82}] [expr {$y_tab - 0.82}] [expr {$x_cap + 1.2}] [expr {$y_tab + 0.82}]
-rect m5 [expr {$x_tv - 0.5}] [expr {$y_tab - 0.5}] [expr {$x_tv + 0.5}] [expr {$y_tab + 0.5}]
-via via5 $x_tv $y_tab 0.62 0.62
-via via4 $x_tv $y_tab 0.4 0.4
-vwire m4 $x_tv $y_tab $y_cx_s
-via via3 $x_tv $y_cx_s 0.4 0.4
-hwire m3 $y_cx_s [tcl::mathfunc::min {*}$chan(-1,cx)] $x_tv
-
-set x_cc [expr {$x_cap - 1.0}]
-set cc_ys [res_net $rz cc $x_cc]
-set y_cc [lindex $cc_ys 0]
-set y_tab [clamp $y_cc $y_lo $y_hi]
-hwire m5 $y_tab $x_cc [expr {$x_cap + 0.6}] 0.6
-via via4 $x_cc $y_tab 0.4 0.4
-vwire m4 $x_cc $y_tab $y_cc
-via via3 $x_cc $y_cc 0.4 0.4
-
-# vdd: row V's ring and MS3P's ring, joined on metal4 left of the rows
-set x_vdd -2.0
-lassign $sw_ring(MS3P) x half
-foreach {xr yr} [list [expr {$x - $half}] $y_s [expr {$ux(DV1) - [ring_half $bias_l]}] [expr {$y_v - 1.2}]] {
-    hwire m1 $yr [expr {$xr - 0.15}] [expr {$xr - 0.6}]
-    stack [expr {$xr - 0.6}] $yr
-    hwire m4 $yr [expr {$xr - 0.6}] $x_vdd
+# ---- the capacitors ----
+# A top plate leaves on TopMetal1 to a TopVia1 left of the Metal5 plate, a
+# bottom plate on a Metal5 tab; both drop on metal4.
+proc mim {inst w l x_left y_top} {
+    box values 0 0 0 0
+    magic::gencell sg13g2::cap_cmim $inst w $w l $l wmax 75 lmax 75
+    place $inst [expr {$x_left + ($w + 1.2) / 2.0}] [expr {$y_top - ($l + 1.2) / 2.0}]
+    return [list $x_left [expr {$y_top - $l - 1.2}] [expr {$x_left + $w + 1.2}] $y_top]
 }
-vwire m4 $x_vdd $y_s [expr {$y_v - 1.2}]
+proc top_plate {x_left y_tab x_down y_down} {
+    set x_tv [expr {$x_left - 2.6}]
+    rect m6 [expr {$x_tv - 0.82}] [expr {$y_tab - 0.82}] [expr {$x_left + 1.2}] [expr {$y_tab + 0.82}]
+    rect m5 [expr {$x_tv - 0.5}] [expr {$y_tab - 0.5}] [expr {$x_tv + 0.5}] [expr {$y_tab + 0.5}]
+    via via5 $x_tv $y_tab 0.62 0.62
+    via via4 $x_tv $y_tab 0.4 0.4
+    vwire m4 $x_tv $y_tab $y_down
+    via via3 $x_tv $y_down 0.4 0.4
+    return $x_tv
+}
+proc bottom_plate {x_left y_tab x_down y_down} {
+    hwire m5 $y_tab $x_down [expr {$x_left + 0.6}] 0.6
+    via via4 $x_down $y_tab 0.4 0.4
+    vwire m4 $x_down $y_tab $y_down
+    via via3 $x_down $y_down 0.4 0.4
+}
 
-# vss: the rings of rows L, M and S and of the resistors, joined on metal1
-vwire m1 [expr {$ux(M6) - [ring_half $m6_l]}] $l_bottom [expr {$y_m + $m6_w / 2.0 + 0.59}]
-lassign $sw_ring(MEQ) x half
-vwire m1 [expr {$x - $half}] [expr {$y_m - $m6_w / 2.0 - 0.59 - 0.15}] [expr {$y_s + $sw_y_half}]
-set y_ring_rs [expr {$y_rs_top - 0.8 * 4 - 0.95}]
-vwire m1 [expr {[dict get $rs right] - 0.15}] [expr {$y_s - $sw_y_half}] $y_ring_rs
-hwire m1 $y_ring_rs [expr {[dict get $rs right] - 0.15}] [expr {$rz_left + 0.15}]
+# CC right of the rows, its top level with row V's
+set x_cap [expr {$rows_right + 6.0}]
+lassign [mim CC $cc_w $cc_l $x_cap [expr {$y_v + $v_half + 0.59}]] cl cb cr ct
+set y_cx_s [down_y [dict get $down_track cx]]
+set x_tv [top_plate $cl [expr {$cb + 2.0}] 0 $y_cx_s]
+hwire m3 $y_cx_s [tcl::mathfunc::min {*}$chan(-1,cx)] $x_tv
+lassign [lindex $res_term(cc) 0] y_cc x_rz
+set x_cc [expr {$cl - 1.0}]
+bottom_plate $cl [expr {$cb + 4.5}] $x_cc $y_cc
+hwire m3 $y_cc $x_rz $x_cc
+
+# CTC right of the resistors: tc on the top plate, vss below
+set x_ctc [expr {max([dict get $block(rz) right] + 4.5, $x_cc + 1.5)}]
+set ctc_top [expr {$res_yc + ($ctc_l + 1.2) / 2.0}]
+lassign [mim CTC $ctc_w $ctc_l $x_ctc $ctc_top] tl tb tr tt
+set y_tc_r [res_track 1 tc]
+set x_ttv [top_plate $tl [expr {$tt - 2.0}] 0 $y_tc_r]
+to_trunk tc $y_tc_r $x_ttv
+set x_tb [expr {$tl - 1.0}]
+set y_tb [expr {$tb + 2.0}]
+hwire m5 $y_tb $x_tb [expr {$tl + 0.6}] 0.6
+via via4 $x_tb $y_tb 0.4 0.4
+stack $x_tb $y_tb
+hwire m1 $y_tb $x_tb [dict get $block(rz) right]
 
 foreach net $trunk_nets {
     if {![info exists trunk_y($net)]} continue
