@@ -8,9 +8,9 @@ ratio 1:8, a CTAT term VGS/R2). A two-stage Miller op-amp closes the core loop; 
 power-up by a 5-bit successive-approximation search that uses that same op-amp, open loop, as the comparator,
 while the mirror gate is held on a MIM capacitor. A sensing start-up restarts the core whenever it stalls.
 
-This is the first cut of the whole circuit (issue 2): all six leaf cells on transistors, the trim logic
-acting in ngspice, a bench for every transistor row. Layout, the real-number model, the logic's own bench
-and flow, the planted faults and the datasheet are not built yet; they are listed in `signoff/pending`.
+All six leaf cells are on transistors and the trim logic acts in ngspice; the reference core and the op-amp are
+drawn in Magic and every row simulates their extraction. The real-number model, the logic's own bench and flow, two
+of the four planted faults and the datasheet are not built yet; they are listed in `signoff/pending`.
 
 ## Block diagram
 
@@ -28,7 +28,8 @@ and flow, the planted faults and the datasheet are not built yet; they are liste
  └─────▲──────┘         │                    │ va (sense)
        │ code<4:0>, srch│  out ◄─ kick ┌─────┴────────┐
        │                │              │ stb_startup  ├─► core_ok
- kit sg13g2 cells on vddd buffer every line; comp = NAND2(out, trim)
+ kit sg13g2 cells on vddd buffer every line; inverters on vdd drive the analog switches;
+ comp = NAND2(out, trim), tied to out while eq = 1
        │
  clk, rst_n ─► stb_ctrl (SystemVerilog; d_cosim/Icarus in benches) ─► valid
 ```
@@ -37,6 +38,20 @@ The trim DAC steers 31 binary-weighted unit currents (and one search unit) into 
 input pair, across two matched rppd resistors RS: at the trip point V(inp) - V(inn) = RS (Ia - Ib), so every
 step is 2 RS Iu. Code c puts c units on tp and 31 - c on tn; the search unit joins tn while srch = 1. The
 DAC's zero, and the reset state, is code 16 with srch = 1.
+
+After the POR the logic waits until core_ok has been high for four cycles, holds pg (hold), and turns the op-amp
+into the comparator (trim: both inputs on va, Cc off the output). Each of the five trials takes three cycles: the
+trial code is set on a rising edge with eq, which shorts the first stage and ties out to the NAND2 that reads it
+until the falling edge, and comp is sampled 2.5 us later, on the third rising edge, where the next trial is set.
+Then the loop closes in two steps and valid rises after two more cycles with core_ok high, 25.3 to 25.5 us after
+the supply crosses 1.08 V (26 edges, so a clock up to 15% slow still meets 30 us). Every switch that hold and trim
+steer takes its gate from inverters on vdd, so a logic without its supply (vddd late) leaves the loop closed.
+
+The 0.6 mV of offset after trim is split in two rows of our own: the silent search (the trim bench's transient has
+no noise) must end within 0.51 mV in every sample, half of the largest LSB (0.493 mV) plus 0.017 mV for the
+comparator's remaining dynamic and bias errors, and three sigma of the comparator's input noise over one decision's
+band (.noise from 10 kHz, below which the noise is slower than the search and the code absorbs it, to 200 kHz, the
+1/(2T) of a 2.5 us decision) must stay within the 0.09 mV left.
 
 ## Results (first cut)
 
