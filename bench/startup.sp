@@ -18,13 +18,18 @@ Vva2 va2 0 0
 Vr   va2 dr 0
 XR4  dr va2 0 0 sg13_lv_nmos w=3u l=6u ng=1
 Vk   kick2 0 0.6
+* M4's final current, on a replica of M4 with gate and drain held at the macro's va (M4 is drawn, and an
+* extracted device has no name to probe)
+XRM4 drm xdut.va 0 0 sg13_lv_nmos w=3u l=6u ng=1
+Vrm4 drs drm 0
+Erm4 drs 0 xdut.va 0 1
 Xw_n1b n1b 0 cparasitic c=3f
 .option method=gear reltol=1e-4
 .csparam vh={vdd/2}
 .control
-save @n.xdut.xcore.xm4.nsg13_lv_nmos[ids] i(Vr) i(Vk) v(n1b) v(va2)
+save i(Vrm4) i(Vr) i(Vk) v(n1b) v(va2)
 op
-let m4f = @n.xdut.xcore.xm4.nsg13_lv_nmos[ids]
+let m4f = i(Vrm4)
 let m4_final_na = m4f*1e9
 set sm4 = $&m4_final_na
 dc Vva2 0 0.45 0.001

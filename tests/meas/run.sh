@@ -201,7 +201,8 @@ expect collapse meas_tran_a fake_tran t_recover_us 11.65 0.05
 expect collapse meas_tran_b fake_tran t_recover_us 13.21 0.05
 expect collapse meas_tran_a fake_tran code_after 18 0
 mustfail collapse meas_tran_dead fake_tran t_recover_us
-# core: ipt (the PSP ids of the core's MP) at 0 and 85 C and their ratio, output 0 at both ends
+# core: ipt (a replica of MP on the stand-in's va and pb, which carries the stand-in's forced current) at 0 and
+# 85 C and their ratio, output 0 at both ends
 expect core meas_core_a fake_core ipt_0c_ua 0.446 0.0005
 expect core meas_core_a fake_core ipt_85c_ua 0.616 0.0005
 expect core meas_core_a fake_core ipt_ratio 1.381166 0.0005
@@ -211,18 +212,18 @@ expect core meas_core_b fake_core ipt_0c_ua 0.4216 0.0005
 expect core meas_core_b fake_core ipt_85c_ua 0.3536 0.0005
 expect core meas_core_b fake_core ipt_ratio 0.838710 0.0005
 mustfail core meas_core_off fake_core ipt_ratio
-# startup: M4's final current (the PSP ids of the core's M4), the replica's current where n1 falls and its share,
+# startup: M4's final current (a replica of M4 on the stand-in's va), the replica's current where n1 falls and its share,
 # the injector on and off. The replica is a kit NMOS diode (W = 3u, L = 6u, tt, 27 C); its currents at the sweep
 # points either side of the stand-in's trip (a separate op of that device alone): 1066.97 and 1082.77 nA at 0.300
 # and 0.301 V, 151.483 and 155.329 nA at 0.200 and 0.201 V; the trip lies midway, so the answer is their mean.
-expect startup meas_core_a fake_core m4_final_na 400 0.05
+expect startup meas_core_a fake_core m4_final_na 500 0.05
 expect startup meas_core_a fake_core thr_na 1074.87 0.5
-expect startup meas_core_a fake_core thr_pct 268.72 0.15
+expect startup meas_core_a fake_core thr_pct 214.97 0.12
 expect startup meas_core_a fake_core inj_ua 2.5 0.001
 expect startup meas_core_a fake_core inj_off_pa 3 0.01
-expect startup meas_core_b fake_core m4_final_na 200 0.05
+expect startup meas_core_b fake_core m4_final_na 400 0.05
 expect startup meas_core_b fake_core thr_na 153.41 0.05
-expect startup meas_core_b fake_core thr_pct 76.703 0.03
+expect startup meas_core_b fake_core thr_pct 38.353 0.02
 expect startup meas_core_b fake_core inj_ua 1.5 0.001
 expect startup meas_core_b fake_core inj_off_pa 0.5 0.01
 mustfail startup meas_core_dead fake_core thr_pct
