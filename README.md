@@ -53,44 +53,60 @@ comparator's remaining dynamic and bias errors, and three sigma of the comparato
 band (.noise from 10 kHz, below which the noise is slower than the search and the code absorbs it, to 200 kHz, the
 1/(2T) of a 2.5 us decision) must stay within the 0.09 mV left.
 
-## Results (first cut)
+## Results
 
-Every figure below is from the schematic (xschem netlists with estimated `cparasitic` wire loads; nothing is
-drawn or extracted yet), from one whole `signoff run signoff/spreadtrim.toml` (the run of 2026-12-25, the
-one CI repeats), at the corner named. Mismatch rows ran 30 fixed-seed samples a corner.
+Each row's worst figure over tt, ss_cold and ff_hot, first with the reference core and the op-amp extracted from
+their layouts (Magic, C only; the configuration CI runs, `signoff run signoff/spreadtrim.toml` of 2026-12-25), then
+on the schematic (the same netlists before the two cells took their layouts, a `signoff run` of the same day). The
+two core rows ipt_ptat and startup_threshold are from `signoff sim` of the extracted cells at the three corners
+(their benches read MP and M4 on replicas since the cells are drawn). Mismatch rows ran 30 fixed-seed samples a
+corner; mismatch draws follow the netlist's device order, so the samples of the two columns are not the same
+draws.
 
-| Row | Limit | Figure (worst) | Corner | Bench in the CI run | From |
-|---|---|---|---|---|---|
-| iout_typ | 0.98 to 1.02 uA | 1.0062 uA (all four) | tt | powerup | schematic |
-| iout_corners | 0.8 to 1.2 uA | 0.9993 to 1.0213 uA | ss_cold, ff_hot | powerup | schematic |
-| valid_time | <= 30 us | 28.50 us | ss_cold | powerup | schematic |
-| settle_time | <= 30 us | 23.50 us | ss_cold | powerup | schematic |
-| recovery_time | <= 30 us | 15.55 us | ss_cold | collapse | schematic |
-| supply_current | <= 12 uA | 8.82 uA | tt | powerup | schematic |
-| offset_after_trim | <= 0.6 mV, every sample | 0.566 mV (tt 0.490, ff_hot 0.522) | ss_cold sample 21 | trim, 30 samples a corner | schematic |
-| offset_before_trim | reported | -3.05 to +1.90 mV, sigma 1.22 mV | tt | trim, 30 samples | schematic |
-| dac_lsb | <= 1 mV | 0.995 mV (tt 0.982, ss_cold 0.989) | ff_hot | dac | schematic |
-| dac_range | >= 15 mV | 15.21 mV (ss_cold 15.31, ff_hot 15.41) | tt | dac | schematic |
-| drift | <= 250 ppm/C | 56.9 ppm/C (tt 11.9) | ff_hot | drift | schematic |
-| drift_stretch | <= 120 ppm/C (stretch) | 56.9 ppm/C | ff_hot | drift | schematic |
-| line | <= 2 % | 0.064 % | ff_hot | line | schematic |
-| compliance | <= 1 % at 1.08 V | 0.078 % | ss_cold | compliance | schematic |
-| phase_margin | >= 55 deg | 85.4 deg (tt 88.8, ff_hot 92.6) | ss_cold | loop | schematic |
-| output_match | <= 1 % (stretch) | 2.43 %: missed (19 of 30 samples) | tt sample 22 | match, 30 samples | schematic |
-| model_agreement, logic_bench, logic_reset, flow_* | see the locked file | not measured: not built (signoff/pending) |  |  |  |
-| ipt_ptat (own, R1) | 1.2 to 1.45 | 1.275 to 1.339 (tt 1.309) | ff_hot, ss_cold | core | schematic |
-| srch_shift (own, R2, case 4) | 0.45 to 0.55 LSB | 0.5002 to 0.5003 LSB | all | dac | schematic |
-| dac_step_min (own, case 2) | >= 0.968 mV | 0.981 mV | tt | dac | schematic |
-| opamp_gain (own, R4, R8) | >= 80 dB | 81.5 dB (tt 86.4) | ff_hot | loop | schematic |
-| vddd_static (own, R5) | <= 0.5 uA | 0.107 uA (tt 0.012) | ff_hot | powerup | schematic |
-| startup_threshold (own, R7) | >= 5 % of M4's final current | 8.96 % (tt 11.96, ss_cold 11.16) | ff_hot | startup | schematic |
-| dac_bias_step (own: the DAC bias loop's stability) | <= 13 % overshoot | 0 % (settles to 2% in 6.1 to 8.4 us) | all three | dacloop | schematic |
+| Row | Limit | Extracted (worst, corner) | Schematic (worst, corner) |
+|---|---|---|---|
+| iout_typ | 0.98 to 1.02 uA at tt | 0.988 uA | 0.992 uA |
+| iout_corners | 0.8 to 1.2 uA | 0.968 to 1.029 uA | 0.971 to 1.034 uA |
+| valid_time | at most 30 us | 25.50 us (ss_cold; 25.32 at ff_hot) | 25.50 us |
+| settle_time | at most 30 us | 23.65 us (ss_cold) | 23.60 us (ss_cold) |
+| recovery_time | at most 30 us | 16.50 us (ss_cold) | 16.45 us (ss_cold) |
+| supply_current | at most 12 uA at tt | 9.56 uA | 9.60 uA |
+| offset_after_trim | at most 0.6 mV, every sample | 0.504 mV (tt sample 13) | 0.480 mV (ss_cold sample 17) |
+| offset_before_trim (stretch, reported) | none | -1.27 to +0.98 mV at tt (sigma 0.55 mV) | sigma 0.51 to 0.55 mV |
+| dac_lsb | at most 1 mV | 0.985 mV (ss_cold) | 0.985 mV (ss_cold) |
+| dac_range | at least 15 mV | 15.09 mV (ff_hot) | 15.11 mV (ff_hot) |
+| drift | at most 250 ppm/C | 102.9 ppm/C (ff_hot) | 100.8 ppm/C (ff_hot) |
+| drift_stretch (stretch) | at most 120 ppm/C | 102.9 ppm/C: met | 100.8 ppm/C: met |
+| line | at most 2 % | 0.066 % (ff_hot) | 0.066 % (ff_hot) |
+| compliance | at most 1 % at 1.08 V | 0.082 % (ff_hot) | 0.083 % (ff_hot) |
+| phase_margin | at least 55 deg | 73.2 deg (ff_hot) | 73.5 deg (ff_hot) |
+| output_match (stretch) | at most 1 % | 0.59 % (tt sample 3): met | 0.57 % (tt sample 20): met |
+| model_agreement, logic_bench, logic_reset, flow_* | see the locked file | not built (signoff/pending) | |
+| ipt_ptat (own, R1) | 1.2 to 1.45 | 1.279 (ff_hot) to 1.341 | 1.279 to 1.341 |
+| srch_shift (own, R2, signed) | 0.45 to 0.55 LSB | 0.500 LSB | 0.500 LSB |
+| dac_step_min (own) | at least 0.968 mV | 0.973 mV (ff_hot) | 0.974 mV (ff_hot) |
+| opamp_gain (own, R4, R8) | at least 80 dB | 87.3 dB (ff_hot) | 87.3 dB (ff_hot) |
+| vddd_static (own, R5) | at most 0.5 uA | 0.108 uA (ff_hot) | 0.108 uA (ff_hot) |
+| startup_threshold (own, R7) | at least 5 % | 13.2 % (ff_hot) | 13.1 % (ff_hot) |
+| dac_bias_step (own) | at most 13 % | 0 % | 0 % |
+| lag_peak (own: vddd 20 us late) | at most 10 % | 1.06 % (tt) | 1.06 % (tt) |
+| lag_valid (own) | at most 30 us | 25.50 us | 25.50 us |
+| iout_spread (own: mismatch, tt) | 0.95 to 1.05 uA | 0.973 to 1.015 uA | 0.978 to 1.017 uA |
+| trim_silent (own) | at most 0.51 mV, every sample | 0.504 mV (tt sample 13) | 0.480 mV (ss_cold sample 17) |
+| comparator_noise (own, .noise estimate) | at most 0.09 mV (three sigma) | 0.0897 mV (ff_hot) | 0.0885 mV (ff_hot) |
+| core_loop_pm (drawn core, spreadtrim_core.toml) | at least 55 deg | 73.2 deg (ff_hot) | |
 
-Stretch rows are printed and gate nothing. The model, logic and flow rows have no bench yet and stand in
-`signoff/pending`, as does every part not built.
+The drawn core passes the kit's DRC and matches its schematic in LVS (`signoff run signoff/spreadtrim_core.toml`,
+SIGNOFF PASS). stb_core is 85.8 x 103.8 um (8911 um2) with 566 fF of extracted wiring, stb_opamp 124.7 x 127.7 um
+(15919 um2) with 564 fF. Our own measurement of two kit rules (`make rules`) gives an LU.b margin of 18.1 um (core)
+and 15.5 um (op-amp), and 0.06 um of Metal1 space beside wide lines in both; there is no wide line on Metal2 to
+Metal5 within 2.24 um of another, and no TopMetal2. The two trim rows are the tightest: trim_silent keeps 6 uV and
+comparator_noise 0.3 uV on the extracted core, so that their sum, 0.590 mV at tt and at most 0.59 mV at every
+corner, is under the 0.6 mV of offset_after_trim.
 
-Beside CI (design review R3, R6, R7 and the second review's case 1; `signoff sim bench/side/side.toml BENCH
---corner C`), recorded in doc/review.md.
+Beside CI, doc/crossings.md records each block's shortest bench at seven crossings of process, supply, temperature
+and passives (schematic). Every block works there; the DAC's LSB, the output current against the passives, drift at
+ff_wcs and the comparator's noise at two crossings miss their rows' limits and are listed in `signoff/pending`.
 
 ## What the project needs
 
@@ -99,29 +115,36 @@ Beside CI (design review R3, R6, R7 and the second review's case 1; `signoff sim
   `signoff/pending`.
 - ngspice 45 (with the kit's OSDI models), xschem, Icarus Verilog (`iverilog`, d_cosim's `ivlng`), GNU make,
   bash and awk; the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk).
-- For `make powerup`'s plot only: Python 3 with matplotlib (`pip install matplotlib`).
+- Magic and KLayout (with its Python module, for the layout and the rule margins); for `make powerup`'s plot,
+  matplotlib, which `make powerup` installs into a venv in build/ where the Python it is given lacks it.
 
 ## Commands
 
     make powerup    # the whole-circuit power-up at typical: prints its figures, writes doc/plots/powerup.png
-    make check      # the test command: build from source, the measurement tests, then signoff run on every
-                    # configuration in signoff/
+    make layout     # the drawn core (layout/*.tcl in Magic): GDS into build/gds/
+    make rules      # our own LU.b and wide-line spacing margins on that GDS
+    make check      # the test command: build from source (netlists, logic, layout), the measurement and rule
+                    # tests, then signoff run on every configuration in signoff/
 
 `make` alone builds the xschem netlists and the compiled logic into build/. `.ci/run` installs what it uses,
 prints `signoff/pending`, and runs `make check`; it fails on SIGNOFF FAIL.
 
-Timings on this machine (8 cores): one run of the trim bench (one sample, the whole circuit with the logic,
-57 us of transient) took 30 s, inside the 40 s budget. `.ci/run` on a clean clone with an empty HOME took
-6.0 and 6.8 min in two runs (43 and 50 min of CPU), of which the signoff run's rows took 5.5 to 6 min; the 90
-trim runs are most of it. With the startup bench added, a third run took 8.2 min (493 s, of which the rows
-456 s; its CPU time was not taken), inside the 30 min aim.
+Timings on this machine (8 cores): one run of the trim bench (one sample, the whole circuit with the logic, 57 us
+of transient) takes about 27 s of CPU (800 s for 30 samples). The whole `signoff run signoff/spreadtrim.toml` with
+the extracted core took 17.9 min (139 min of CPU), and `signoff run signoff/spreadtrim_core.toml` 13 s.
 
 ## Where things are
 
 - `xschem/` the six leaf cells (`stb_trimdac.sch` is typed out by `xschem/gen_stb_trimdac.py`, and says so)
+- `layout/` the Magic scripts of the drawn core (stb_core, stb_opamp), `layout/extblock.py` (EXTBlock over rppd),
+  `layout/rule_margins.py` (our LU.b and spacing measurement)
 - `spice/stb_analog.spice` the hand-written top; `rtl/stb_ctrl.sv` the trim logic; `tb/stb_ctrl_cosim.sv`
   its one-vector wrapper for d_cosim
-- `bench/*.sp` the benches (plain ngspice decks), `bench/side/` the runs beside CI
-- `signoff/spreadtrim.toml` the configuration (it includes the locked limits copy), `signoff/pending`
-- `tests/meas/run.sh` and `tests/cases/` the tests of the benches' own measurements
-- `doc/review.md` the review table, `doc/failures.md` the design failures met, `doc/plots/`
+- `bench/*.sp` the benches (plain ngspice decks; `bench/dut.inc` holds the macro's instance and loads),
+  `bench/side/` the runs beside CI (`side.toml`, and `crossings.toml` with its own corners)
+- `signoff/spreadtrim.toml` the macro's configuration, `signoff/spreadtrim_core.toml` the drawn core's (each
+  includes its locked limits copy), `signoff/pending`
+- `tests/meas/run.sh` and `tests/cases/` the tests of the benches' own measurements, `tests/rules/run.sh` those
+  of the rule margins, `tests/faults/` the planted faults (patches that signoff applies to a copy)
+- `doc/design_review.rst` the review table, `doc/failures.md` the design failures met, `doc/crossings.md`,
+  `doc/plots/`
