@@ -36,7 +36,7 @@ def main():
     a2.set_xlabel("time (us)")
     a2.set_ylim(0, 2)
     a2.legend(loc="lower right", fontsize=8)
-    fig.suptitle("SpreadTrim Bias power-up at tt (schematic, bench powerup)", fontsize=9)
+    fig.suptitle("SpreadTrim Bias power-up at tt (core and op-amp extracted, bench powerup)", fontsize=9)
     fig.tight_layout()
     fig.savefig(sys.argv[2])
 
