@@ -180,3 +180,25 @@ are not kept.
   ff_hot). Fix: RS 91u.
 - **An experiment with M6 at L = 4u** (a smaller load on x) moved the systematic offset by 0.4 mV and set the
   comparator oscillating at tt; back to L = 8u.
+
+## Core, mirror and layout in the second round
+- **W = L = 4u diodes did not keep the bias** (side runs on copies, not kept): the kit's VT at L >= 4u is about 50
+  mV below that at 1u, so VGS(M4) fell from 0.265 to 0.215 V at tt, iout from 1.000 to 0.883 uA with the old
+  resistors, M5 sat at 65 mV at ff_hot and no R1, R2 pair gave better than ~200 ppm/C there. Fix: 3u x 6u (W/L
+  0.5), R1 450u, R2 731.25u.
+- **The new core alone pushed the DAC's LSB out of its window** (0.964 mV, reach 14.94 mV; ipt fell ~20%). Fix: the
+  DAC's bias diode MND at L = 16u in 33 fingers and MPT 1.4u.
+- **The start-up's threshold had thin margin at ss_hot and ff_hot_low** (5.7% and 5.5%, startup bench at the
+  crossings). Fix: its reference PMOS 2 x 50u; 7.7% now.
+- **The first degenerated mirror unit (135 kohm) left the units 10 to 20 mV of VSD at ss_cold**: compliance read
+  1.06% at 1.08 V. Fix: 90 kohm with the cascode bias MCB at 1u/24u.
+- **A drawn device has no name to probe**: the core and startup benches read MP's and M4's currents by device name,
+  and with the cells extracted every run gave no value (CI run with the layouts). Fix: replicas of MP and M4 in the
+  benches, with their gates on the macro's va and their drains at pb and va.
+- **Layout** (the drawn core's DRC and LVS in signoff/spreadtrim_core.toml): LVS refused the estimated wire loads
+  (ideal elements; removed, as the extraction carries the wiring); Sal.d between R1 and R2 segments at 0.86 um
+  pitch (1.32 um now); CntB where two rows shared a ring line; the kit procedure's own small switches with vias
+  broke M1.b, M2.b and V1.b (drawn without generator vias); a vdd stub through MS3P's gate contact shorted vdd to
+  trim; M2.d on the input pair's source strips (full vias now). A device drawn in two fingers carries a few % more
+  than one finger of the same width in the PSP model, which LVS does not see because it merges parallel devices, so
+  the layouts keep the schematics' fingers.
