@@ -84,7 +84,7 @@ layout: $(LAYOUTS)
 
 # Magic runs in its own folder with stdin closed, so a script error ends the run instead of waiting at a
 # prompt. Magic writes rppd without EXTBlock, which both the kit's DRC and a GDS read-back need.
-build/gds/%.gds: layout/%.tcl layout/extblock.py
+build/gds/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py
 	@command -v magic >/dev/null && command -v klayout >/dev/null || { echo "make: layout needs magic and klayout" >&2; exit 1; }
 	@rm -rf $@ build/layout/$* && mkdir -p build/layout/$* build/gds
 	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null >magic.log 2>&1
