@@ -130,8 +130,9 @@ ff_wcs and the comparator's noise at two crossings miss their rows' limits and a
 prints `signoff/pending`, and runs `make check`; it fails on SIGNOFF FAIL.
 
 Timings on this machine (8 cores): one run of the trim bench (one sample, the whole circuit with the logic, 57 us
-of transient) takes about 27 s of CPU (800 s for 30 samples). The whole `signoff run signoff/spreadtrim.toml` with
-the extracted core took 17.9 min (139 min of CPU), and `signoff run signoff/spreadtrim_core.toml` 13 s.
+of transient) takes about 27 s of CPU (800 s for 30 samples). `.ci/run` on a clean clone with an empty HOME took
+1184 s (19.7 min): the measurement and rule tests, the layout, `signoff run signoff/spreadtrim.toml` (1113 s for
+its rows, the 90 trim runs most of it) and `signoff run signoff/spreadtrim_core.toml` (13 s), inside the 30 min aim.
 
 ## Where things are
 
