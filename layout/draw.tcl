@@ -148,3 +148,50 @@ proc interleave {counts} {
     dict for {n c} $counts { if {$c % 2} { lappend middle $n } }
     return [concat D $half $middle [lreverse $half] D]
 }
+
+# a row of rppd segments at yc, in the order given (a list of net names, D for a dummy); returns
+# a dict from each name to the x of its segments
+proc res_place {prefix xl edge pitch yc w l order} {
+    set pos [dict create]
+    for {set i 0} {$i < [llength $order]} {incr i} {
+        set x [expr {$xl + $edge + $i * $pitch}]
+        box values 0 0 0 0
+        magic::gencell sg13g2::rppd $prefix$i w $w l $l guard 0 bar 0
+        place $prefix$i $x $yc
+        dict lappend pos [lindex $order $i] $x
+    }
+    return $pos
+}
+
+# the substrate ring around a resistor row
+proc res_ring {xl yb xr yt} {
+    foreach {x1 y1 x2 y2} [list $xl $yb $xr $yb $xl $yt $xr $yt $xl $yb $xl $yt $xr $yb $xr $yt] {
+        rect psd [expr {$x1 - 0.15}] [expr {$y1 - 0.15}] [expr {$x2 + 0.15}] [expr {$y2 + 0.15}]
+        rect psc [expr {$x1 - 0.08}] [expr {$y1 - 0.08}] [expr {$x2 + 0.08}] [expr {$y2 + 0.08}]
+        rect m1 [expr {$x1 - 0.15}] [expr {$y1 - 0.15}] [expr {$x2 + 0.15}] [expr {$y2 + 0.15}]
+    }
+}
+
+# dummies to vss at both heads; each resistor's segments in series, heads joined on metal3 alternately
+# above and below; its two ends noted in result under the names that ends gives
+proc res_join {stub pos ends result} {
+    foreach x [dict get $pos D] { {*}$stub $x 1 vss; {*}$stub $x -1 vss }
+    dict for {n e} $ends {
+        set p [dict get $pos $n]
+        set side 1
+        set y [{*}$stub [lindex $p 0] $side [lindex $e 0]]
+        dict lappend result [lindex $e 0] [list $y [lindex $p 0]]
+        for {set k 0} {$k < [llength $p] - 1} {incr k} {
+            set side [expr {-$side}]
+            set a [lindex $p $k]
+            set b [lindex $p [expr {$k + 1}]]
+            set y [{*}$stub $a $side $n]
+            {*}$stub $b $side $n
+            hwire m3 $y $a $b
+        }
+        set side [expr {-$side}]
+        set y [{*}$stub [lindex $p end] $side [lindex $e 1]]
+        dict lappend result [lindex $e 1] [list $y [lindex $p end]]
+    }
+    return $result
+}

@@ -196,20 +196,10 @@ proc res_block {prefix x0 y_top w l order ends tracks} {
     set edge [expr {1.33 + $w / 2.0}]
     set count [llength $order]
     set xr [expr {$xl + 2 * $edge + ($count - 1) * $pitch}]
-    for {set i 0} {$i < $count} {incr i} {
-        set x [expr {$xl + $edge + $i * $pitch}]
-        box values 0 0 0 0
-        magic::gencell sg13g2::rppd $prefix$i w $w l $l guard 0 bar 0
-        place $prefix$i $x $yc
-        lappend pos([lindex $order $i]) $x
-    }
+    set pos [res_place $prefix $xl $edge $pitch $yc $w $l $order]
     set yb [expr {$yc - $ring}]
     set yt [expr {$yc + $ring}]
-    foreach {x1 y1 x2 y2} [list $xl $yb $xr $yb $xl $yt $xr $yt $xl $yb $xl $yt $xr $yb $xr $yt] {
-        rect psd [expr {$x1 - 0.15}] [expr {$y1 - 0.15}] [expr {$x2 + 0.15}] [expr {$y2 + 0.15}]
-        rect psc [expr {$x1 - 0.08}] [expr {$y1 - 0.08}] [expr {$x2 + 0.08}] [expr {$y2 + 0.08}]
-        rect m1 [expr {$x1 - 0.15}] [expr {$y1 - 0.15}] [expr {$x2 + 0.15}] [expr {$y2 + 0.15}]
-    }
+    res_ring $xl $yb $xr $yt
     set result [dict create left $xl right $xr ring_bottom $yb ring_top $yt \
         top $y_top bottom [expr {$yb - $reach}]]
     set stub [list apply {{yc ring l tracks x side net} {
@@ -227,25 +217,7 @@ proc res_block {prefix x0 y_top w l order ends tracks} {
         via via2 $x $yt
         return $yt
     }} $yc $ring $l $tracks]
-    foreach x $pos(D) { {*}$stub $x 1 vss; {*}$stub $x -1 vss }
-    dict for {n e} $ends {
-        set p $pos($n)
-        set side 1
-        set y [{*}$stub [lindex $p 0] $side [lindex $e 0]]
-        dict lappend result [lindex $e 0] [list $y [lindex $p 0]]
-        for {set k 0} {$k < [llength $p] - 1} {incr k} {
-            set side [expr {-$side}]
-            set a [lindex $p $k]
-            set b [lindex $p [expr {$k + 1}]]
-            set y [{*}$stub $a $side $n]
-            {*}$stub $b $side $n
-            hwire m3 $y $a $b
-        }
-        set side [expr {-$side}]
-        set y [{*}$stub [lindex $p end] $side [lindex $e 1]]
-        dict lappend result [lindex $e 1] [list $y [lindex $p end]]
-    }
-    return $result
+    return [res_join $stub $pos $ends $result]
 }
 
 # R1, R2a and R2b interleaved under the array
