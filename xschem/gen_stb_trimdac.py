@@ -62,8 +62,8 @@ text(-400, 300,
      "Search unit U31: to tn (the side with 31 - c units) while srch = 1, to tc (no shift) when srch = 0.\\n"
      "DAC zero: code 16 with srch = 1, 16 units on each side.\\n"
      "Iu 19.2 / 20.8 / 23.0 nA (ss_cold / tt / ff_hot), from a copy of the core current (~8/9) and of the\\n"
-     "PTAT ipt (~1/9), both ~ V / R(rppd), so that with RS (rppd) the LSB keeps within 0.7% over the\\n"
-     "corners: 0.980 / 0.987 / 0.983 mV at tt / ss_cold / ff_hot (dac bench, CI run). Currents here and\\n"
+     "PTAT ipt (~1/9), both ~ V / R(rppd), so that with RS (rppd, 1u x 91u) the LSB keeps within 1% over the\\n"
+     "corners: 0.975 / 0.985 / 0.975 mV at tt / ss_cold / ff_hot (dac bench, CI run, op-amp extracted). Currents here and\\n"
      "below: op of the macro in run mode at the DAC's zero at each corner, a side run.")
 
 # ---- bias: copies of the core current and of the PTAT ipt, 2/35 of it into a replica loop ----
