@@ -57,9 +57,8 @@ band (.noise from 10 kHz, below which the noise is slower than the search and th
 
 Each row's worst figure over tt, ss_cold and ff_hot, first with the reference core and the op-amp extracted from
 their layouts (Magic, C only; the configuration CI runs, `signoff run signoff/spreadtrim.toml` of 2026-12-25), then
-on the schematic (the same netlists before the two cells took their layouts, a `signoff run` of the same day). The
-two core rows ipt_ptat and startup_threshold are from `signoff sim` of the extracted cells at the three corners
-(their benches read MP and M4 on replicas since the cells are drawn). Mismatch rows ran 30 fixed-seed samples a
+on the schematic (the same netlists before the two cells took their layouts, a `signoff run` of the same day). With the
+cells drawn, the core and startup benches read MP's and M4's currents on replicas at the macro's nodes. Mismatch rows ran 30 fixed-seed samples a
 corner; mismatch draws follow the netlist's device order, so the samples of the two columns are not the same
 draws.
 
