@@ -1,0 +1,171 @@
+// stb_model: real-number model of the SpreadTrim Bias macro, for the chip's simulations.
+//
+// The analog part is a few equations whose parameters the model bench fits from block simulations at one
+// corner: the core current as a PTAT term plus a CTAT term, the residual offset that the loop leaves (the
+// op-amp's offset plus the trim DAC, whose units follow the core current), the start-up's threshold and the
+// loop's settling. The trim logic is the real stb_ctrl, instanced here, and the comparator it reads in trim
+// mode is the same DAC equation at the held bias. Currents are in A, voltages in V, temperature in C.
+// The defaults are the typical corner's fit (model bench, tt, extracted core and op-amp).
+`timescale 1ns/1ps
+module stb_model #(
+    parameter real T_FIT   = 27.0,       // fit temperature
+    parameter real VDD_FIT = 1.2,        // fit supply
+
+    // core, output-referred: Iout = Iptat(T) + G2 Vgs(T) / (1 + TCR dT)
+    parameter real IP0     = 0.48e-6,    // PTAT term at T_FIT
+    parameter real KP      = 0.0,        // PTAT term's departure from T/T_FIT, per K
+    parameter real VGS0    = 0.36,       // diode VGS at T_FIT
+    parameter real DVGS    = -1.0e-3,    // its slope, V/K
+    parameter real DVGS2   = 0.0,        // its curvature, V/K^2
+    parameter real G2      = 1.4e-6,     // mirror ratio over R2 at T_FIT, A/V
+    parameter real TCR     = 170e-6,     // rppd TC1
+    parameter real KLINE   = 0.0,        // relative current change per V of vdd
+
+    // loop: residual r = RA + RT dT + RB (VOS + vdac i / i_zero), current Icore (1 + S r + S2 r^2)
+    parameter real S       = -7.0,       // per V
+    parameter real S2      = 0.0,        // per V^2
+    parameter real RA      = 0.0,
+    parameter real RT      = 0.0,        // V/K
+    parameter real RB      = -1.0,
+
+    // op-amp offset and trim DAC at the held bias: vid = VOS + vdac(code, srch)
+    parameter real VOS_SYS = 0.0,        // the corner's own offset (no mismatch)
+    parameter real VOS_MM  = 0.0,        // a mismatch sample's offset, added by the chip's testbench
+    parameter real W0      = -0.96e-3,   // input-referred weight of code bit 0
+    parameter real W1      = -1.92e-3,
+    parameter real W2      = -3.84e-3,
+    parameter real W3      = -7.68e-3,
+    parameter real W4      = -15.4e-3,
+    parameter real WS      = 0.48e-3,    // the search unit
+
+    // start-up and settling
+    parameter real VDD_START = 0.85,     // the start-up starts the core from here up
+    parameter real VDD_ON  = 0.62,       // a running core keeps within 10% down to here
+    parameter real THR     = 0.13,       // core_ok threshold, fraction of the final current
+    parameter real TAU     = 1000.0,     // ns, the loop's settling
+    parameter real VDDD_ON = 0.6,        // logic and interface cells working
+
+    // outputs
+    parameter real MATCH0  = 0.0,        // each output's relative error
+    parameter real MATCH1  = 0.0,
+    parameter real MATCH2  = 0.0,
+    parameter real MATCH3  = 0.0,
+    parameter real DT      = 10.0        // ns, the analog update step
+) (
+    input  real  vdd,
+    input  real  vddd,
+    input  logic clk,
+    input  logic rst_n,
+    output real  iout0,
+    output real  iout1,
+    output real  iout2,
+    output real  iout3,
+    output logic valid
+);
+    real temp_c = T_FIT;    // a testbench may set it hierarchically
+    logic stall = 1'b0;     // 1 pulls the core to zero, as a collapse of the mirror gate does
+
+    logic hold, trim, eq, srch, comp, core_ok, valid_int, rst_int;
+    logic [4:0] code;
+    real i_core;            // the core's state, output-referred
+    real i_out;             // what the mirror gives (held during the trim)
+    bit  powered;
+
+    // ---- equations ----
+    function automatic real dtemp();
+        return temp_c - T_FIT;
+    endfunction
+
+    function automatic real i_ptat();
+        return IP0 * (temp_c + 273.15) / (T_FIT + 273.15) * (1.0 + KP * dtemp()) / (1.0 + TCR * dtemp());
+    endfunction
+
+    function automatic real i_ctat();
+        real vgs;
+        vgs = VGS0 + DVGS * dtemp() + DVGS2 * dtemp() * dtemp();
+        return G2 * vgs / (1.0 + TCR * dtemp());
+    endfunction
+
+    // the core with no residual offset
+    function automatic real i_ideal();
+        return (i_ptat() + i_ctat()) * (1.0 + KLINE * (vdd - VDD_FIT));
+    endfunction
+
+    function automatic real vdac(input logic [4:0] c, input logic s);
+        return W0 * c[0] + W1 * c[1] + W2 * c[2] + W3 * c[3] + W4 * (c[4] - 1.0) + WS * (s - 1.0);
+    endfunction
+
+    // input difference that balances the comparator at the held bias
+    function automatic real vid(input logic [4:0] c, input logic s);
+        return VOS_SYS + VOS_MM + vdac(c, s);
+    endfunction
+
+    function automatic real residual(input real vdac_now);
+        return RA + RT * dtemp() + RB * (VOS_SYS + VOS_MM + vdac_now);
+    endfunction
+
+    function automatic real i_loop(input real r);
+        return i_ideal() * (1.0 + S * r + S2 * r * r);
+    endfunction
+
+    // at the DAC's zero
+    function automatic real i_zero();
+        return i_loop(residual(0.0));
+    endfunction
+
+    // settled current in run mode; the DAC's units follow the core current, so i is found by iteration
+    function automatic real i_settled(input logic [4:0] c, input logic s);
+        real i, iz;
+        iz = i_zero();
+        i = iz;
+        repeat (6) i = i_loop(residual(vdac(c, s) * i / iz));
+        return i;
+    endfunction
+
+    // with the logic unpowered every line is low and the DAC's two halves carry no code: its zero
+    function automatic real i_target();
+        if (vddd < VDDD_ON) return i_zero();
+        return i_settled(code, srch);
+    endfunction
+
+    // comparator: out high (comp = 0) while the trial code is below the balance
+    assign comp = !(trim && (vid(code, srch) * W4 < 0.0));
+
+    // ---- core, start-up and mirror ----
+    initial begin
+        i_core  = 0.0;
+        i_out   = 0.0;
+        powered = 0;
+        core_ok = 1'b0;
+    end
+
+    always #(DT) begin
+        if (vdd < VDD_ON || stall || (!powered && vdd < VDD_START)) begin
+            powered = 0;
+            i_core  = 0.0;
+        end else begin
+            powered = 1;
+            i_core = i_core + (i_target() - i_core) * (1.0 - $exp(-DT / TAU));
+        end
+
+        // the held mirror gate keeps the outputs while the loop is open for the trim
+        if (!powered) i_out = 0.0;
+        else if (!(hold && vddd >= VDDD_ON)) i_out = i_core;
+
+        core_ok = powered && i_core >= THR * i_target();
+        iout0 = i_out * (1.0 + MATCH0);
+        iout1 = i_out * (1.0 + MATCH1);
+        iout2 = i_out * (1.0 + MATCH2);
+        iout3 = i_out * (1.0 + MATCH3);
+    end
+
+    // ---- the trim logic, on vddd ----
+    assign rst_int = rst_n && vddd >= VDDD_ON;
+
+    stb_ctrl u_ctrl (
+        .clk(clk), .rst_n(rst_int), .comp(comp), .core_ok(core_ok),
+        .hold(hold), .trim(trim), .eq(eq), .srch(srch), .code(code), .valid(valid_int)
+    );
+
+    assign valid = valid_int && vddd >= VDDD_ON;
+endmodule

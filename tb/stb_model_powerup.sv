@@ -1,0 +1,95 @@
+// stb_model_powerup: the model under the power-up bench's stimulus, then a temperature sweep with the code held
+// Plusargs: +vdd= +vddd= +temp= (the corner). Needs fit.svh (bench/model_fit.py) on the include path.
+`timescale 1ns/1ps
+`include "fit.svh"
+module stb_model_powerup;
+    real vdd_c, vddd_c, temp_c;
+    real vdd = 0.0, vddd = 0.0;
+    logic clk = 1'b0, rst_n = 1'b0;
+    real iout0, iout1, iout2, iout3;
+    logic valid;
+
+    stb_model `STB_MODEL_FIT dut (
+        .vdd(vdd), .vddd(vddd), .clk(clk), .rst_n(rst_n),
+        .iout0(iout0), .iout1(iout1), .iout2(iout2), .iout3(iout3), .valid(valid)
+    );
+
+    localparam real T0 = 1000.0, TRAMP = 10000.0;    // ns
+    real tcross, tvalid, sum0, sum1, sum2, sum3, imax, imin, imean, ik;
+    integer n, k;
+
+    // 1 MHz, first rising edge at 0.5 us as in the transistor bench
+    initial begin
+        #500;
+        forever begin
+            clk = 1'b1;
+            #500 clk = 1'b0;
+            #500;
+        end
+    end
+
+    // both supplies ramp together from T0
+    initial begin
+        if (!$value$plusargs("vdd=%f", vdd_c) || !$value$plusargs("vddd=%f", vddd_c)
+            || !$value$plusargs("temp=%f", temp_c)) begin
+            $display("stb_model_powerup: error: +vdd, +vddd and +temp are needed");
+            $fatal(1);
+        end
+        tcross = T0 + TRAMP * 1.08 / vdd_c;
+        #1 dut.temp_c = temp_c;
+        #(T0 - 1.0);
+        for (k = 1; k <= 1000; k = k + 1) begin
+            #(TRAMP / 1000.0);
+            vdd  = vdd_c * k / 1000.0;
+            vddd = vddd_c * k / 1000.0;
+        end
+    end
+
+    // the chip's power-on reset, released as vdd crosses 1.08 V
+    initial begin
+        #(T0 + TRAMP * 1.08 / 1.32);
+        wait (vdd >= 1.08);
+        rst_n = 1'b1;
+    end
+
+    initial begin
+        tvalid = -1.0;
+        @(posedge valid) tvalid = $realtime;
+    end
+
+    // settled figures over the last 1 us of a 40 us run, as the transistor bench takes them
+    initial begin
+        #(T0 + TRAMP * 1.08 / 1.32);
+        wait (vdd >= 1.08);
+        #(39000.0);
+        sum0 = 0.0; sum1 = 0.0; sum2 = 0.0; sum3 = 0.0; n = 0;
+        repeat (100) begin
+            #10;
+            sum0 = sum0 + iout0; sum1 = sum1 + iout1; sum2 = sum2 + iout2; sum3 = sum3 + iout3;
+            n = n + 1;
+        end
+        if (tvalid < 0.0) begin
+            $display("stb_model_powerup: error: valid never rose");
+            $fatal(1);
+        end
+        $display("model_t_valid_us = %.4f", (tvalid - tcross) / 1000.0);
+        $display("model_code = %0d", dut.code);
+        $display("model_iout_ua = %.6f", sum0 / n * 1e6);
+        $display("model_iout_ua = %.6f", sum1 / n * 1e6);
+        $display("model_iout_ua = %.6f", sum2 / n * 1e6);
+        $display("model_iout_ua = %.6f", sum3 / n * 1e6);
+
+        // drift with the code held, box method over 0 to 85 C
+        imax = 0.0; imin = 1.0; imean = 0.0;
+        for (k = 0; k <= 17; k = k + 1) begin
+            dut.temp_c = 5.0 * k;
+            #(20000.0);
+            ik = iout0;
+            if (ik > imax) imax = ik;
+            if (ik < imin) imin = ik;
+            imean = imean + ik / 18.0;
+        end
+        $display("model_tc_ppm = %.3f", (imax - imin) / imean / 85.0 * 1e6);
+        $finish;
+    end
+endmodule
