@@ -8,49 +8,49 @@
 // The defaults are the typical corner's fit (model bench, tt, extracted core and op-amp).
 `timescale 1ns/1ps
 module stb_model #(
-    parameter real T_FIT   = 27.0,       // fit temperature
-    parameter real VDD_FIT = 1.2,        // fit supply
+    parameter real T_FIT     = 27.0,        // fit temperature
+    parameter real VDD_FIT   = 1.2,         // fit supply
 
     // core, output-referred: Iout = Iptat(T) + G2 Vgs(T) / (1 + TCR dT)
-    parameter real IP0     = 0.48e-6,    // PTAT term at T_FIT
-    parameter real KP      = 0.0,        // PTAT term's departure from T/T_FIT, per K
-    parameter real VGS0    = 0.36,       // diode VGS at T_FIT
-    parameter real DVGS    = -1.0e-3,    // its slope, V/K
-    parameter real DVGS2   = 0.0,        // its curvature, V/K^2
-    parameter real G2      = 1.4e-6,     // mirror ratio over R2 at T_FIT, A/V
-    parameter real TCR     = 170e-6,     // rppd TC1
-    parameter real KLINE   = 0.0,        // relative current change per V of vdd
+    parameter real IP0       = 360.5e-9,    // PTAT term at T_FIT
+    parameter real KP        = 0.456e-3,    // PTAT term's departure from T / T_FIT, per K
+    parameter real VGS0      = 0.2375,      // diode VGS at T_FIT
+    parameter real DVGS      = -0.432e-3,   // its slope, V/K
+    parameter real DVGS2     = -0.211e-6,   // its curvature, V/K^2
+    parameter real G2        = 2.667e-6,    // mirror ratio over R2 at T_FIT, A/V
+    parameter real TCR       = 170e-6,      // rppd TC1
+    parameter real KLINE     = 0.717e-3,    // relative current change per V of vdd
 
     // loop: residual r = RA + RT dT + RB (VOS + vdac i / i_zero), current Icore (1 + S r + S2 r^2)
-    parameter real S       = -7.0,       // per V
-    parameter real S2      = 0.0,        // per V^2
-    parameter real RA      = 0.0,
-    parameter real RT      = 0.0,        // V/K
-    parameter real RB      = -1.0,
+    parameter real S         = 13.93,       // per V
+    parameter real S2        = -86.2,       // per V^2
+    parameter real RA        = 14.8e-6,
+    parameter real RT        = -1.82e-6,    // V/K
+    parameter real RB        = 0.995,
 
     // op-amp offset and trim DAC at the held bias: vid = VOS + vdac(code, srch)
-    parameter real VOS_SYS = 0.0,        // the corner's own offset (no mismatch)
-    parameter real VOS_MM  = 0.0,        // a mismatch sample's offset, added by the chip's testbench
-    parameter real W0      = -0.96e-3,   // input-referred weight of code bit 0
-    parameter real W1      = -1.92e-3,
-    parameter real W2      = -3.84e-3,
-    parameter real W3      = -7.68e-3,
-    parameter real W4      = -15.4e-3,
-    parameter real WS      = 0.48e-3,    // the search unit
+    parameter real VOS_SYS   = 49.6e-6,     // the corner's own offset (no mismatch)
+    parameter real VOS_MM    = 0.0,         // a mismatch sample's offset (vos_mm may be set at run time)
+    parameter real W0        = 0.975e-3,    // input-referred weight of code bit 0
+    parameter real W1        = 1.950e-3,
+    parameter real W2        = 3.899e-3,
+    parameter real W3        = 7.799e-3,
+    parameter real W4        = 15.597e-3,
+    parameter real WS        = -0.487e-3,   // the search unit
 
     // start-up and settling
-    parameter real VDD_START = 0.85,     // the start-up starts the core from here up
-    parameter real VDD_ON  = 0.62,       // a running core keeps within 10% down to here
-    parameter real THR     = 0.13,       // core_ok threshold, fraction of the final current
-    parameter real TAU     = 1000.0,     // ns, the loop's settling
-    parameter real VDDD_ON = 0.6,        // logic and interface cells working
+    parameter real VDD_START = 0.869,       // the start-up starts the core from here up
+    parameter real VDD_ON    = 0.612,       // a running core keeps within 10% down to here
+    parameter real THR       = 0.167,       // core_ok threshold, fraction of the final current
+    parameter real TAU       = 1482.0,      // ns, the loop's settling
+    parameter real VDDD_ON   = 0.6,         // logic and interface cells working
 
     // outputs
-    parameter real MATCH0  = 0.0,        // each output's relative error
-    parameter real MATCH1  = 0.0,
-    parameter real MATCH2  = 0.0,
-    parameter real MATCH3  = 0.0,
-    parameter real DT      = 10.0        // ns, the analog update step
+    parameter real MATCH0    = 0.0,         // each output's relative error
+    parameter real MATCH1    = 0.0,
+    parameter real MATCH2    = 0.0,
+    parameter real MATCH3    = 0.0,
+    parameter real DT        = 10.0         // ns, the analog update step
 ) (
     input  real  vdd,
     input  real  vddd,
@@ -62,7 +62,8 @@ module stb_model #(
     output real  iout3,
     output logic valid
 );
-    real temp_c = T_FIT;    // a testbench may set it hierarchically
+    real temp_c = T_FIT;    // a testbench may set these two hierarchically
+    real vos_mm = VOS_MM;
     logic stall = 1'b0;     // 1 pulls the core to zero, as a collapse of the mirror gate does
 
     logic hold, trim, eq, srch, comp, core_ok, valid_int, rst_int;
@@ -97,11 +98,11 @@ module stb_model #(
 
     // input difference that balances the comparator at the held bias
     function automatic real vid(input logic [4:0] c, input logic s);
-        return VOS_SYS + VOS_MM + vdac(c, s);
+        return VOS_SYS + vos_mm + vdac(c, s);
     endfunction
 
     function automatic real residual(input real vdac_now);
-        return RA + RT * dtemp() + RB * (VOS_SYS + VOS_MM + vdac_now);
+        return RA + RT * dtemp() + RB * (VOS_SYS + vos_mm + vdac_now);
     endfunction
 
     function automatic real i_loop(input real r);
