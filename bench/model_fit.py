@@ -97,13 +97,13 @@ def main():
     icore_t = i_t / (1 + p["S"] * r_t + p["S2"] * r_t * r_t)
     (p["RT"],) = lsq([dt], r_t - np.interp(temp, t, r_t))
     ptat_shape = (t + 273.15) / (temp + 273.15) / (1 + p["TCR"] * dt)
-    im40, im4k = lsq([ptat_shape, ptat_shape * dt], im4_t)
-    p["VGS0"], p["DVGS"], p["DVGS2"] = lsq([np.ones_like(dt), dt, dt * dt], va_t)
-    vgs_fit = p["VGS0"] + p["DVGS"] * dt + p["DVGS2"] * dt * dt
-    ptat_fit = ptat_shape * (1 + im4k / im40 * dt)
-    ratio, p["G2"] = lsq([im40 * ptat_fit, vgs_fit / (1 + p["TCR"] * dt)], icore_t)
-    p["IP0"] = ratio * im40
-    p["KP"] = im4k / im40
+    im4 = lsq([ptat_shape * dt**k for k in range(4)], im4_t)
+    p["KP"], p["KP2"], p["KP3"] = im4[1:] / im4[0]
+    p["VGS0"], p["DVGS"], p["DVGS2"], p["DVGS3"] = lsq([dt**k for k in range(4)], va_t)
+    vgs_fit = sum(p[k] * dt**n for n, k in enumerate(["VGS0", "DVGS", "DVGS2", "DVGS3"]))
+    ptat_fit = ptat_shape * (1 + dt * (p["KP"] + dt * (p["KP2"] + dt * p["KP3"])))
+    ratio, p["G2"] = lsq([im4[0] * ptat_fit, vgs_fit / (1 + p["TCR"] * dt)], icore_t)
+    p["IP0"] = ratio * im4[0]
     icore_model = p["IP0"] * ptat_fit + p["G2"] * vgs_fit / (1 + p["TCR"] * dt)
     temp_fit_err_pct = np.max(np.abs(icore_model / icore_t - 1)) * 100
 
@@ -132,7 +132,7 @@ def main():
     # the start-up's threshold, from the startup bench: M4's current where the start-up lets go
     p["THR"] = thr_pct / 100
 
-    order = ["T_FIT", "VDD_FIT", "IP0", "KP", "VGS0", "DVGS", "DVGS2", "G2", "TCR", "KLINE", "S", "RA", "RB",
+    order = ["T_FIT", "VDD_FIT", "IP0", "KP", "KP2", "KP3", "VGS0", "DVGS", "DVGS2", "DVGS3", "G2", "TCR", "KLINE", "S", "RA", "RB",
              "RT", "S2", "VOS_SYS", "W0", "W1", "W2", "W3", "W4", "WS", "VDD_START", "VDD_ON", "THR", "TAU"]
     with open(os.path.join(run, "fit.svh"), "w") as f:
         f.write("// written by bench/model_fit.py from the model bench's block runs\n")

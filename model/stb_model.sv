@@ -13,10 +13,13 @@ module stb_model #(
 
     // core, output-referred: Iout = Iptat(T) + G2 Vgs(T) / (1 + TCR dT)
     parameter real IP0       = 360.5e-9,    // PTAT term at T_FIT
-    parameter real KP        = 0.456e-3,    // PTAT term's departure from T / T_FIT, per K
+    parameter real KP        = 0.456e-3,    // PTAT term's departure from T / T_FIT, per K, K^2, K^3
+    parameter real KP2       = 0.0,
+    parameter real KP3       = 0.0,
     parameter real VGS0      = 0.2375,      // diode VGS at T_FIT
     parameter real DVGS      = -0.432e-3,   // its slope, V/K
-    parameter real DVGS2     = -0.211e-6,   // its curvature, V/K^2
+    parameter real DVGS2     = -0.211e-6,   // its curvature, V/K^2 and V/K^3
+    parameter real DVGS3     = 0.0,
     parameter real G2        = 2.667e-6,    // mirror ratio over R2 at T_FIT, A/V
     parameter real TCR       = 170e-6,      // rppd TC1
     parameter real KLINE     = 0.717e-3,    // relative current change per V of vdd
@@ -78,13 +81,15 @@ module stb_model #(
     endfunction
 
     function automatic real i_ptat();
-        return IP0 * (temp_c + 273.15) / (T_FIT + 273.15) * (1.0 + KP * dtemp()) / (1.0 + TCR * dtemp());
+        real d;
+        d = dtemp();
+        return IP0 * (temp_c + 273.15) / (T_FIT + 273.15) * (1.0 + d * (KP + d * (KP2 + d * KP3))) / (1.0 + TCR * d);
     endfunction
 
     function automatic real i_ctat();
-        real vgs;
-        vgs = VGS0 + DVGS * dtemp() + DVGS2 * dtemp() * dtemp();
-        return G2 * vgs / (1.0 + TCR * dtemp());
+        real d;
+        d = dtemp();
+        return G2 * (VGS0 + d * (DVGS + d * (DVGS2 + d * DVGS3))) / (1.0 + TCR * d);
     endfunction
 
     // the core with no residual offset
