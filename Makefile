@@ -4,10 +4,12 @@
 #   make test       the tests of the benches' own measurements (stand-ins with known answers) and of
 #                   the layout rule margins (make test-rules)
 #   make rules      the LU.b and wide-line spacing margins of build/gds/stb_core.gds and stb_opamp.gds
+#   make flow       the trim logic through the kit's OpenROAD flow (build/flow/): violations, slacks, area
 #   make check      the test command: build, the measurement tests, then `signoff run` on every
 #                   configuration in signoff/
 SHELL   := /bin/bash
 PDK_ROOT ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON  ?= python3
 
@@ -16,7 +18,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 VVP      := build/rtl/stb_ctrl.vvp
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists rtl powerup test test-rules rules check tools clean
+.PHONY: all netlists rtl powerup test test-rules rules flow check tools clean
 all: netlists rtl
 
 tools:
@@ -65,6 +67,9 @@ rules:
 	@rc=0; for c in $(DRAWN); do \
 	  echo "== $$c"; $(KLAYOUT_PY) layout/rule_margins.py build/gds/$$c.gds $$c || rc=1; \
 	done; exit $$rc
+
+flow:
+	FLOW_HOME=$(FLOW_HOME) bash flow/run.sh
 
 check: test
 	@test -n "$(CONFIGS)" || { echo "make: no configuration in signoff/" >&2; exit 1; }

@@ -9,8 +9,9 @@ power-up by a 5-bit successive-approximation search that uses that same op-amp, 
 while the mirror gate is held on a MIM capacitor. A sensing start-up restarts the core whenever it stalls.
 
 All six leaf cells are on transistors and the trim logic acts in ngspice; the reference core and the op-amp are
-drawn in Magic and every row simulates their extraction. The real-number model, the logic's own bench and flow, two
-of the four planted faults and the datasheet are not built yet; they are listed in `signoff/pending`.
+drawn in Magic and every row simulates their extraction. The trim logic goes through the kit's OpenROAD flow. The
+real-number model, the logic's own bench, two of the four planted faults and the datasheet are not built yet; they
+are listed in `signoff/pending`.
 
 ## Block diagram
 
@@ -80,7 +81,9 @@ draws.
 | compliance | at most 1 % at 1.08 V | 0.082 % (ff_hot) | 0.083 % (ff_hot) |
 | phase_margin | at least 55 deg | 73.2 deg (ff_hot) | 73.5 deg (ff_hot) |
 | output_match (stretch) | at most 1 % | 0.59 % (tt sample 3): met | 0.57 % (tt sample 20): met |
-| model_agreement, logic_bench, logic_reset, flow_* | see the locked file | not built (signoff/pending) | |
+| model_agreement, logic_bench, logic_reset | see the locked file | not built (signoff/pending) | |
+| flow_violations | 0 | 0 (`signoff sim ... flow`, not yet in a CI run) | |
+| flow_slack_slow, flow_slack_fast (5% derate) | at least 0 ns | 0.380 ns (slow), 0.128 ns (fast), both hold | |
 | ipt_ptat (own, R1) | 1.2 to 1.45 | 1.279 (ff_hot) to 1.341 | 1.279 to 1.341 |
 | srch_shift (own, R2, signed) | 0.45 to 0.55 LSB | 0.500 LSB | 0.500 LSB |
 | dac_step_min (own) | at least 0.968 mV | 0.973 mV (ff_hot) | 0.974 mV (ff_hot) |
@@ -114,6 +117,8 @@ ff_wcs and the comparator's noise at two crossings miss their rows' limits and a
   `signoff/pending`.
 - ngspice 45 (with the kit's OSDI models), xschem, Icarus Verilog (`iverilog`, d_cosim's `ivlng`), GNU make,
   bash and awk; the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk).
+- OpenROAD, Yosys and the kit's OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow), for the
+  trim logic's flow.
 - Magic and KLayout (with its Python module, for the layout and the rule margins); for `make powerup`'s plot,
   matplotlib, which `make powerup` installs into a venv in build/ where the Python it is given lacks it.
 
@@ -122,6 +127,7 @@ ff_wcs and the comparator's noise at two crossings miss their rows' limits and a
     make powerup    # the whole-circuit power-up at typical: prints its figures, writes doc/plots/powerup.png
     make layout     # the drawn core (layout/*.tcl in Magic): GDS into build/gds/
     make rules      # our own LU.b and wide-line spacing margins on that GDS
+    make flow       # the trim logic through OpenROAD-flow-scripts (build/flow/): violations, slacks, cells, area
     make check      # the test command: build from source (netlists, logic, layout), the measurement and rule
                     # tests, then signoff run on every configuration in signoff/
 
@@ -132,6 +138,8 @@ Timings on this machine (8 cores): one run of the trim bench (one sample, the wh
 of transient) takes about 27 s of CPU (800 s for 30 samples). `.ci/run` on a clean clone with an empty HOME took
 1184 s (19.7 min): the measurement and rule tests, the layout, `signoff run signoff/spreadtrim.toml` (1113 s for
 its rows, the 90 trim runs most of it) and `signoff run signoff/spreadtrim_core.toml` (13 s), inside the 30 min aim.
+The logic's flow (`make flow`, two cores) takes about 55 s and gives 233 cells with 3050 um2 of cell area (27
+registers); its worst slack is a hold check at both corners.
 
 ## Where things are
 
@@ -140,6 +148,8 @@ its rows, the 90 trim runs most of it) and `signoff run signoff/spreadtrim_core.
   `layout/rule_margins.py` (our LU.b and spacing measurement)
 - `spice/stb_analog.spice` the hand-written top; `rtl/stb_ctrl.sv` the trim logic; `tb/stb_ctrl_cosim.sv`
   its one-vector wrapper for d_cosim
+- `flow/` the logic's OpenROAD flow: `run.sh` (the flow bench), the ORFS `config.mk`, `stb_ctrl.sdc`, and
+  `final.tcl`, which times the routed block at one Liberty corner
 - `bench/*.sp` the benches (plain ngspice decks; `bench/dut.inc` holds the macro's instance and loads),
   `bench/side/` the runs beside CI (`side.toml`, and `crossings.toml` with its own corners)
 - `signoff/spreadtrim.toml` the macro's configuration, `signoff/spreadtrim_core.toml` the drawn core's (each
