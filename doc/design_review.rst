@@ -158,7 +158,8 @@ Review of the changed plan
      - blocking
      - core_ok's inversion on vdd (an unpowered macro reads as stalled); the chip's POR must follow vdd, as the
        datasheet is to state
-     - lag bench (vddd late); vdd late with vddd up has no bench yet (signoff/pending, vdd_late)
+     - lag bench (vddd late); order bench (vddd first, and vdd cycled with vddd up), rows order_valid,
+       order_settle, order_code (CI)
    * - C2. The phase margin would fall under 55 deg with the larger diodes and pair
      - blocking
      - Seen (47 deg), mended: Cc and RZ retuned with the degenerated mirror, 74 to 75 deg

@@ -201,6 +201,20 @@ expect collapse meas_tran_a fake_tran t_recover_us 11.65 0.05
 expect collapse meas_tran_b fake_tran t_recover_us 13.21 0.05
 expect collapse meas_tran_a fake_tran code_after 18 0
 mustfail collapse meas_tran_dead fake_tran t_recover_us
+# order: the stand-in's core runs once vdd passes 1.0 V, 0.67 us before vdd reaches 1.08 V on each ramp; valid 26
+# edges after core_ok first rises (24.5 us from 30.0 us), 2 sync + 17 SETTLE edges after it rises again (16.5 us from
+# 94.0 us); the slowest output's 1% settling is TAU1 ln(100) from the start, as in powerup
+expect order meas_tran_a fake_tran t_valid_late_us 24.5 0.05
+expect order meas_tran_a fake_tran t_settle_late_us 13.149 0.05
+expect order meas_tran_a fake_tran t_valid_cycle_us 16.5 0.05
+expect order meas_tran_a fake_tran t_settle_cycle_us 13.149 0.05
+expect order meas_tran_a fake_tran code_kept 1 0
+expect order meas_tran_a fake_tran code_after 18 0
+expect order meas_tran_a fake_tran t_valid_us#2 16.5 0.05
+expect order meas_tran_b fake_tran t_settle_late_us 15.451 0.05
+expect order meas_tran_b fake_tran t_settle_us#2 15.451 0.05
+expect order meas_tran_b fake_tran code_kept 1 0
+mustfail order meas_tran_dead fake_tran t_valid_late_us
 # core: ipt (a replica of MP on the stand-in's va and pb, which carries the stand-in's forced current) at 0 and
 # 85 C and their ratio, output 0 at both ends
 expect core meas_core_a fake_core ipt_0c_ua 0.446 0.0005
