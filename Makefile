@@ -1,6 +1,7 @@
 # SpreadTrim Bias: build and check.
 #   make            xschem netlists of the leaf cells and the compiled trim logic, into build/
 #   make powerup    the whole-circuit power-up at typical: prints its figures, writes doc/plots/powerup.png
+#   make plots      the datasheet's curves from a signoff run's folders (SPECS, default CI's run)
 #   make test       the tests of the benches' own measurements (stand-ins with known answers) and of
 #                   the layout rule margins (make test-rules)
 #   make rules      the LU.b and wide-line spacing margins of build/gds/stb_core.gds and stb_opamp.gds
@@ -16,7 +17,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 VVP      := build/rtl/stb_ctrl.vvp
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists rtl powerup test test-rules rules check tools clean
+.PHONY: all netlists rtl powerup plots test test-rules rules check tools clean
 all: netlists rtl
 
 tools:
@@ -50,9 +51,16 @@ powerup: all $(filter build/venv/bin/python,$(PLOTPY))
 	@mkdir -p doc/plots
 	$(PLOTPY) doc/plots/plot_powerup.py build/signoff/spreadtrim.sim.powerup/spec/powerup/tt/powerup.dat doc/plots/powerup.png
 
+# drift, dac and compliance at tt, ss_cold and ff_hot; SPECS may name several spec folders, as signoff sim leaves
+# one for each bench (build/signoff/spreadtrim.sim.BENCH/spec)
+SPECS ?= build/signoff/spreadtrim/spec
+plots: $(filter build/venv/bin/python,$(PLOTPY))
+	$(PLOTPY) doc/plots/plot_datasheet.py $(SPECS)
+
 # the tests of the benches' own measurements, on behavioural stand-ins with known answers
 test: all test-rules
 	bash tests/meas/run.sh
+	PYTHON=$(PYTHON) bash tests/meas/plots.sh
 
 # the layout rule margins need a Python with the klayout module
 KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)

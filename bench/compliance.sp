@@ -13,6 +13,9 @@ Vo3 iout3 0 0.4
 .control
 foreach k 0 1 2 3
   dc Vo$k 0.1 0.7 0.01
+  if $k eq 0
+    wrdata compliance.dat i(Vo0)
+  end
   let ik = i(Vo$k)
   let dev = (vecmax(ik) - vecmin(ik))/mean(ik)*100
   echo "dev_pct = $&dev"

@@ -94,5 +94,7 @@ else
   echo "srch_shift_lsb = $&srch_shift_lsb"
 end
 echo "offset_zero_mv = $&offset_zero_mv"
+* the transfer for the datasheet: points 0..31 with srch 0, then 32..63 with srch 1
+wrdata dac.dat vid
 .endc
 .end

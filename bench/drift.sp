@@ -29,6 +29,7 @@ set svres = $&vres_mv
 alter Vcode dc = $sbest
 * ---- the code held: temperature sweep ----
 dc temp 0 85 5
+wrdata drift.dat i(Vm0) i(Vm1) i(Vm2) i(Vm3)
 foreach k 0 1 2 3
   let ik = i(Vm$k)
   let tck = (vecmax(ik) - vecmin(ik))/mean(ik)/85*1e6

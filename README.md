@@ -120,6 +120,8 @@ ff_wcs and the comparator's noise at two crossings miss their rows' limits and a
 ## Commands
 
     make powerup    # the whole-circuit power-up at typical: prints its figures, writes doc/plots/powerup.png
+    make plots      # the datasheet's curves (iout_temp, dac_steps, compliance) from CI's run folders in
+                    # build/signoff/spreadtrim/spec, or from those that SPECS names
     make layout     # the drawn core (layout/*.tcl in Magic): GDS into build/gds/
     make rules      # our own LU.b and wide-line spacing margins on that GDS
     make check      # the test command: build from source (netlists, logic, layout), the measurement and rule
