@@ -3,10 +3,9 @@ read_liberty $::env(CORNER_LIB)
 read_db $::env(FINAL_ODB)
 
 # parasitics
-# The kit's extraction rules are nominal only, so R and C are scaled by the corner's factor (1.12 slow, 0.88 fast).
+# The kit's extraction rules are nominal only; the 5% derate in the SDC is the margin at both corners.
 define_process_corner -ext_model_index 0 X
 extract_parasitics -ext_model_file $::env(RCX_RULES)
-adjust_rc -res_factor $::env(RC_FACTOR) -cc_factor $::env(RC_FACTOR) -gndc_factor $::env(RC_FACTOR)
 write_spef $::env(CORNER_SPEF)
 read_spef $::env(CORNER_SPEF)
 

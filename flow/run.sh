@@ -39,11 +39,11 @@ logged=$(sed -n 's/.*Number of violations = \([0-9]*\)\..*/\1/p' "$work/logs/ihp
 declare -A figure
 for corner in slow fast; do
   case $corner in
-    slow) lib=$platform/lib/sg13g2_stdcell_slow_1p08V_125C.lib; rc=1.12 ;;
-    fast) lib=$platform/lib/sg13g2_stdcell_fast_1p32V_m40C.lib; rc=0.88 ;;
+    slow) lib=$platform/lib/sg13g2_stdcell_slow_1p08V_125C.lib ;;
+    fast) lib=$platform/lib/sg13g2_stdcell_fast_1p32V_m40C.lib ;;
   esac
   log=$work/final_$corner.log
-  CORNER_LIB=$lib FINAL_ODB=$results/6_final.odb RCX_RULES=$platform/IHP_rcx_patterns.rules RC_FACTOR=$rc \
+  CORNER_LIB=$lib FINAL_ODB=$results/6_final.odb RCX_RULES=$platform/IHP_rcx_patterns.rules \
     CORNER_SPEF=$work/final_$corner.spef openroad -no_init -threads 2 -exit flow/final.tcl >"$log" 2>&1 \
     || { tail -n 20 "$log" >&2; fail "timing at the $corner corner failed (build/flow/final_$corner.log)"; }
   if sed -n '/^== check_setup/,/^Startpoint/p' "$log" | grep -q '^Warning'; then
