@@ -15,7 +15,7 @@ module stb_model_powerup;
     );
 
     localparam real T0 = 1000.0, TRAMP = 10000.0;    // ns
-    real tcross, tvalid, sum0, sum1, sum2, sum3, imax, imin, imean, ik;
+    real tcross, tvalid, sum0, sum1, sum2, sum3, imax, imin, imean, ik, lsb, dnl, inl;
     integer n, k;
 
     // 1 MHz, first rising edge at 0.5 us as in the transistor bench
@@ -90,6 +90,23 @@ module stb_model_powerup;
             imean = imean + ik / 18.0;
         end
         $display("model_tc_ppm = %.3f", (imax - imin) / imean / 85.0 * 1e6);
+
+        // the DAC's linearity from its fitted weights, srch 0: end-point line, in mean steps
+        lsb = (dut.vdac(5'd31, 1'b0) - dut.vdac(5'd0, 1'b0)) / 31.0;
+        dnl = 0.0; inl = 0.0;
+        for (k = 0; k < 32; k = k + 1) begin
+            ik = (dut.vdac(k[4:0], 1'b0) - dut.vdac(5'd0, 1'b0)) / lsb - k;
+            if (ik < 0.0) ik = -ik;
+            if (ik > inl) inl = ik;
+            if (k > 0) begin
+                ik = (dut.vdac(k[4:0], 1'b0) - dut.vdac(k[4:0] - 5'd1, 1'b0)) / lsb - 1.0;
+                if (ik < 0.0) ik = -ik;
+                if (ik > dnl) dnl = ik;
+            end
+        end
+        $display("model_dac_lsb_mv = %.4f", (lsb < 0.0 ? -lsb : lsb) * 1e3);
+        $display("model_dac_dnl_lsb = %.4f", dnl);
+        $display("model_dac_inl_lsb = %.4f", inl);
         $finish;
     end
 endmodule

@@ -1,0 +1,157 @@
+# SpreadTrim Bias datasheet
+
+SpreadTrim Bias is a reference-current and bias-distribution macro on IHP SG13G2 for a wearable
+vital-signs chip. It sources four 1 uA bias currents from vdd and raises `valid` within 30 us of every
+power-up. The reference core is current-mode: weak-inversion NMOS diodes in the ratio 1:8 give a PTAT
+term (dV / R1) and a CTAT term (VGS / R2), and a two-stage Miller op-amp closes the loop. At every
+power-up the op-amp's offset is trimmed by a 5-bit successive-approximation search that uses the same
+op-amp, open loop, as the comparator, while the mirror gate is held on a MIM capacitor. A sensing
+start-up restarts the core whenever it stalls, and the trim logic keeps its code through such a stall.
+
+Unless a line says otherwise, every figure below comes from `signoff run signoff/spreadtrim.toml` of
+RUNDATE on a clean clone (CI), with the reference core and the op-amp simulated from their extracted
+layouts (Magic, C only) and the other four analog blocks from their schematics. "Schematic" figures come
+from the `signoff run` of 2026-12-25 made before the two cells were drawn. Typical is tt (1.2 V, 27 C);
+the extremes are ss_cold (ss, 1.08 V, 0 C, worst-case passives) and ff_hot (ff, 1.32 V, 85 C, best-case
+passives).
+
+## Pins
+
+| Pin | Direction | Domain | Description |
+|---|---|---|---|
+| vdd | supply | 1.08 to 1.32 V | analog supply; the outputs are sourced from it |
+| vddd | supply | 1.08 to 1.32 V | supply of the trim logic and of the interface cells |
+| vss | ground | | common ground |
+| iout0 to iout3 | output | vdd | 1 uA each, cascoded PMOS sources, into 0.1 to 0.7 V |
+| clk | input | vddd | 1 MHz trim clock |
+| rst_n | input | vddd | power-on reset, active low, asynchronous; must follow vdd (see Power-up) |
+| valid | output | vddd | high while the outputs are trimmed and settled |
+| pg | analog | vdd | mirror gate, a monitor and test pin only; leave it unconnected |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| vdd | 1.08 | 1.2 | 1.32 | V |
+| vddd | 1.08 | 1.2 | 1.32 | V |
+| Junction temperature | 0 | 27 | 85 | C |
+| clk frequency | 0.87 | 1.0 | 1.0 | MHz |
+| Output voltage (each iout, at vdd = 1.08 V) | 0.1 | | 0.7 | V |
+| Load | | | | the gate of a diode-connected NMOS (2u/2u in the benches) |
+
+The clock bound follows from the count: valid rises 26 clock edges after rst_n, 25.3 to 25.5 us at 1 MHz, so
+a clock up to 15% slow still meets 30 us.
+
+## Electrical characteristics
+
+Worst figure over the three corners, extracted core and op-amp (CI) and schematic. Mismatch rows use 30
+fixed-seed samples per corner.
+
+| Parameter | Condition | Min | Typ (tt) | Max | Schematic | Unit |
+|---|---|---|---|---|---|---|
+TABLE
+
+The offset after trim is split in two of our own rows: the silent search (the transient has no noise) must
+end within 0.51 mV in every sample, and three sigma of the comparator's noise over one decision's band must
+stay within 0.09 mV. Both margins are thin (see the README).
+
+### Stretch and unmet figures
+
+STRETCH
+
+## Trim sequence
+
+The logic (stb_ctrl, 233 cells of sg13g2_stdcell) runs from clk. After rst_n rises it waits until the
+start-up reports a running core (core_ok) for four cycles. It then holds the mirror gate on C_hold (hold),
+turns the op-amp into a comparator (trim: both inputs on va, Cc off the output) and runs five trials of
+three cycles each, from the code's top bit down. Each trial sets its code on a rising edge and shorts the
+first stage (eq) until the falling edge, and comp is sampled on the third rising edge. The search unit (half
+an LSB) stays in during the search, so the result is the code nearest the balance. The loop then closes in
+two steps, and valid rises after two more cycles with core_ok high.
+
+```
+clk      _|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_ ... _|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_
+rst_n    ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾ ... ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+core_ok  __/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾ ... ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+state     WAIT (4 + 2 sync) |HOLD|  SAR: 5 trials x 3 cycles  |CL1|CL2|SETTLE 2|VALID
+hold     _________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\___________________
+trim     ______________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\__________________________
+eq       ______________________/‾\_____/‾\_____ ... /‾\_________________________________
+code     16 (srch 1)            |1xxxx|b4 kept, 1 on b3| ...  | final, srch 0
+valid    ___________________________________________________________________/‾‾‾‾‾‾‾
+```
+
+| Step | Cycles | Lines |
+|---|---|---|
+| Reset | | run mode (hold = trim = 0), code 16 with srch 1 (the DAC's zero), valid 0 |
+| WAIT | 4 with core_ok high, after a two-flop synchroniser | run mode |
+| HOLD | 1 | hold 1 |
+| SAR | 15 (5 trials of 3) | trim 1, eq for the first half cycle of each trial |
+| CLOSE | 2 | srch 0 and trim 0, then hold 0 |
+| SETTLE | 2 with core_ok high (16 after a stall in VALID) | run mode |
+| VALID | | valid 1 |
+
+A search that ends on code 0 or 31 is repeated once from the reset state. The DAC reaches 15.1 mV or more on
+either side (dac bench), about 27 times the untrimmed offset's sigma.
+
+## Power-up, stall and supply order
+
+With both supplies on one 10 us ramp and rst_n released as vdd crosses 1.08 V, valid rises 25.3 to 25.5 us
+after that crossing and every output is within 1% of its final value 23.5 to 23.7 us after it (powerup
+bench). The outputs overshoot by about 30% while the supply is still ramping, before valid.
+
+![power-up at typical](plots/powerup.png)
+
+If the core stalls (collapse bench: the mirror gate pulled to vdd for 2 us after valid), valid falls, the
+code is kept, and the outputs are back within 1% within RECOVERY us of the release. Until valid has first
+risen, a stall returns the logic to the reset code and starts a new search.
+
+The two supplies may come in either order (lag and order benches). With vddd 20 us late, the loop runs
+closed at the DAC's unpowered lines, the outputs stay within LAGPEAK% of their final value, and valid rises
+LAGVALID us after vddd reaches 1.08 V. With vdd 20 us late, core_ok reads low (its inverter is on vdd), so the
+logic waits; valid rises ORDERLATE us after vdd reaches 1.08 V. rst_n must be held low until vdd has reached
+1.08 V: with rst_n released on vddd alone and vdd late, the search can run while vdd is still ramping, and
+at ff_hot valid rose 0.5 us before the outputs were within 1% (1.7% off; order bench, listed in
+signoff/pending). A dip of vdd to 0 with vddd up is seen as a stall once vdd falls below about 0.6 V: valid
+falls, the code is kept, and valid returns ORDERCYCLE us after vdd is back at 1.08 V.
+
+## Curves
+
+Output current over temperature with the trim code held (drift bench, CI):
+
+![output current over temperature](plots/iout_temp.png)
+
+The trim DAC's input-referred transfer at the trim's bias, search unit out and in (dac bench, CI):
+
+![DAC transfer](plots/dac_steps.png)
+
+Each output's current over its voltage at vdd = 1.08 V (compliance bench, CI):
+
+![compliance](plots/compliance.png)
+
+The drawn reference core (layout/stb_core.tcl, 85.8 x 103.8 um):
+
+![core layout](plots/stb_core_layout.png)
+
+## Real-number model
+
+model/stb_model.sv models the macro for the chip's simulations. Its ports are the macro's pins (vdd, vddd and
+the four currents as `real`, clk, rst_n and valid as logic), and it instances the real stb_ctrl. The core
+current is a PTAT term plus a CTAT term in temperature, the loop's residual offset is the op-amp's offset
+plus the trim DAC (five bit weights and the search unit), the start-up has its threshold and the supply at
+which it starts the core, and the outputs follow a first-order settling. Its defaults are the typical
+corner's fit. A chip testbench can set `temp_c` and `vos_mm` (a mismatch offset) hierarchically, pulse
+`stall` to collapse the core, and give MATCH0 to MATCH3 for the outputs' spread (output_match gives their
+size).
+
+The model bench fits the parameters at each corner from block runs and compares the model's settled output
+current with the transistors' power-up at that corner:
+
+MODELTABLE
+
+## Trim logic
+
+stb_ctrl goes through the kit's OpenROAD flow (flow/, sg13g2_stdcell) in FLOWTIME: 233 cells, 3050 um2 of cell
+area with 27 registers, no routing or antenna violation, worst slack SLACKSLOW ns at the slow corner and
+SLACKFAST ns at the fast corner with a 5% derate (the worst path is a hold check at both). Its self-checking
+bench around the model and its reset test are summarised in the README.
