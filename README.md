@@ -9,9 +9,10 @@ power-up by a 5-bit successive-approximation search that uses that same op-amp, 
 while the mirror gate is held on a MIM capacitor. A sensing start-up restarts the core whenever it stalls.
 
 All six leaf cells are on transistors and the trim logic acts in ngspice; the reference core and the op-amp are
-drawn in Magic and every row simulates their extraction. The trim logic goes through the kit's OpenROAD flow. The
-real-number model, the logic's own bench, two of the four planted faults and the datasheet are not built yet; they
-are listed in `signoff/pending`.
+drawn in Magic and every row simulates their extraction. A real-number model (model/stb_model.sv) serves the chip's
+simulations: its parameters are fitted from block runs at each corner, and its settled current agrees with the
+transistors' power-up. The trim logic has a self-checking testbench around the model and a reset test, and goes
+through the kit's OpenROAD flow. doc/datasheet.md describes the macro for its users.
 
 ## Block diagram
 
@@ -115,6 +116,7 @@ ff_wcs and the comparator's noise at two crossings miss their rows' limits and a
 - `signoff`, the machine's tested sign-off command: it runs the benches at the corners and judges every row.
   Only its last line SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed is listed in
   `signoff/pending`.
+- Python 3 with NumPy (the model bench's fit), which `.ci/run` installs from PyPI where it is missing.
 - ngspice 45 (with the kit's OSDI models), xschem, Icarus Verilog (`iverilog`, d_cosim's `ivlng`), GNU make,
   bash and awk; the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk).
 - OpenROAD, Yosys and the kit's OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow), for the
@@ -150,6 +152,8 @@ registers); its worst slack is a hold check at both corners.
   `layout/rule_margins.py` (our LU.b and spacing measurement)
 - `spice/stb_analog.spice` the hand-written top; `rtl/stb_ctrl.sv` the trim logic; `tb/stb_ctrl_cosim.sv`
   its one-vector wrapper for d_cosim
+- `model/stb_model.sv` the real-number model; `bench/model.sh` its command bench (block runs in
+  `bench/model_fit.sp`, the fit in `bench/model_fit.py`, the model's power-up in `tb/stb_model_powerup.sv`)
 - `flow/` the logic's OpenROAD flow: `run.sh` (the flow bench), the ORFS `config.mk`, `stb_ctrl.sdc`, and
   `final.tcl`, which times the routed block at one Liberty corner
 - `bench/*.sp` the benches (plain ngspice decks; `bench/dut.inc` holds the macro's instance and loads),
@@ -158,5 +162,5 @@ registers); its worst slack is a hold check at both corners.
   includes its locked limits copy), `signoff/pending`
 - `tests/meas/run.sh` and `tests/cases/` the tests of the benches' own measurements, `tests/rules/run.sh` those
   of the rule margins, `tests/faults/` the planted faults (patches that signoff applies to a copy)
-- `doc/design_review.rst` the review table, `doc/failures.md` the design failures met, `doc/crossings.md`,
+- `doc/datasheet.md` the datasheet, `doc/design_review.rst` the review table, `doc/failures.md` the design failures met, `doc/crossings.md`,
   `doc/plots/`

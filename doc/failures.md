@@ -202,3 +202,15 @@ are not kept.
   trim; M2.d on the input pair's source strips (full vias now). A device drawn in two fingers carries a few % more
   than one finger of the same width in the PSP model, which LVS does not see because it merges parallel devices, so
   the layouts keep the schematics' fingers.
+
+## Real-number model
+- **A linear PTAT departure missed the drift at ff_hot** (model bench, first fit): the model gave 31.7 ppm/C where
+  the transistors give 103 ppm/C, because M4's current bends down hot (M5's low VDS) and the fitted
+  equations left 0.45% of the current over temperature unexplained. Fix: cubic departures of the PTAT term and
+  of VGS in temperature (0.02% left, 104.9 ppm/C).
+- **The start-up threshold read at core_ok's rise in a supply ramp came out at 108% of the final current**:
+  with vddd up and vdd at about 0.6 V the inverter that makes core_ok reads high before the core runs, and the
+  start-up lets go only once vdd is near its final value. Fix: the threshold comes from the startup bench
+  (M4's current where the start-up lets go, at the corner's supply).
+- **A straight line of current against the loop's residual left 1.8% of error at the DAC's ends** (tt). Fix: a
+  quadratic term (0.4% left over the 32 codes).
