@@ -119,21 +119,38 @@ def main():
     p["VDD_ON"] = vdd_on
 
     # start: from where the current first passes 5% of its final value (the start-up's kick) to the last
-    # point more than 1% off, as one time constant's rise
-    ts, (v_s, i_s) = table(os.path.join(run, "fit_start.dat"), 2)
-    i_final = np.mean(i_s[ts >= ts[-1] - 1e-6])
-    t_start = crossing(ts, i_s / i_final, 0.05)
-    off = np.nonzero(np.abs(i_s / i_final - 1) > 0.01)[0]
-    if t_start is None or len(off) == 0 or ts[off[-1]] <= t_start:
-        sys.exit("model_fit: the start run shows no start of the core")
+    # point more than 1% off, as one time constant's rise; then the same after the forced collapse, whose
+    # window is where the collapse switch's gate is low
+    ts, (v_s, i_s, gate) = table(os.path.join(run, "fit_start.dat"), 3)
+    low = np.nonzero(gate < vdd / 2)[0]
+    low = low[ts[low] > ts[np.argmax(v_s)]]
+    if len(low) == 0:
+        sys.exit("model_fit: the start run shows no collapse")
+    t_col, t_rel = ts[low[0]], ts[low[-1]]
+
+    def rise(t0, t1):
+        """start (5%) and settling (last point 1% off) of the current between t0 and t1"""
+        window = (ts >= t0) & (ts <= t1)
+        t, i = ts[window], i_s[window]
+        final = np.mean(i[t >= t[-1] - 1e-6])
+        start = crossing(t, i / final, 0.05)
+        off = np.nonzero(np.abs(i / final - 1) > 0.01)[0]
+        if start is None or len(off) == 0 or t[off[-1]] <= start:
+            sys.exit(f"model_fit: no rise of the core between {t0 * 1e6:.1f} and {t1 * 1e6:.1f} us")
+        return start, t[off[-1]]
+
+    t_start, t99 = rise(0.0, t_col - 0.5e-6)
     p["VDD_START"] = np.interp(t_start, ts, v_s)
-    p["TAU"] = (ts[off[-1]] - t_start) / math.log(100) * 1e9
+    p["TAU"] = (t99 - t_start) / math.log(100) * 1e9
+    t_start, t99 = rise(t_rel, ts[-1])
+    p["T_KICK"] = (t_start - t_rel) * 1e9
+    p["TAU_RESTART"] = (t99 - t_start) / math.log(100) * 1e9
 
     # the start-up's threshold, from the startup bench: M4's current where the start-up lets go
     p["THR"] = thr_pct / 100
 
     order = ["T_FIT", "VDD_FIT", "IP0", "KP", "KP2", "KP3", "VGS0", "DVGS", "DVGS2", "DVGS3", "G2", "TCR", "KLINE", "S", "RA", "RB",
-             "RT", "S2", "VOS_SYS", "W0", "W1", "W2", "W3", "W4", "WS", "VDD_START", "VDD_ON", "THR", "TAU"]
+             "RT", "S2", "VOS_SYS", "W0", "W1", "W2", "W3", "W4", "WS", "VDD_START", "VDD_ON", "THR", "TAU", "T_KICK", "TAU_RESTART"]
     with open(os.path.join(run, "fit.svh"), "w") as f:
         f.write("// written by bench/model_fit.py from the model bench's block runs\n")
         f.write("`define STB_MODEL_FIT #( \\\n")
@@ -145,6 +162,8 @@ def main():
     print(f"fit_temp_err_pct = {temp_fit_err_pct:.4g}")
     print(f"fit_thr_pct = {p['THR'] * 100:.4g}")
     print(f"fit_tau_us = {p['TAU'] / 1e3:.4g}")
+    print(f"fit_kick_us = {p['T_KICK'] / 1e3:.4g}")
+    print(f"fit_tau_restart_us = {p['TAU_RESTART'] / 1e3:.4g}")
 
 
 if __name__ == "__main__":

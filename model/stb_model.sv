@@ -45,7 +45,9 @@ module stb_model #(
     parameter real VDD_START = 0.869,       // the start-up starts the core from here up
     parameter real VDD_ON    = 0.612,       // a running core keeps within 10% down to here
     parameter real THR       = 0.167,       // core_ok threshold, fraction of the final current
-    parameter real TAU       = 1482.0,      // ns, the loop's settling
+    parameter real TAU       = 1482.0,      // ns, the loop's settling from a supply ramp
+    parameter real T_KICK    = 580.0,         // ns, after a collapse, until the start-up's kick moves the core
+    parameter real TAU_RESTART = 2648.0,   // ns, the settling after a collapse
     parameter real VDDD_ON   = 0.6,         // logic and interface cells working
 
     // outputs
@@ -74,6 +76,8 @@ module stb_model #(
     real i_core;            // the core's state, output-referred
     real i_out;             // what the mirror gives (held during the trim)
     bit  powered;
+    bit  after_stall;       // the core restarts from a collapse, not from a supply ramp
+    real t_on;
 
     // ---- equations ----
     function automatic real dtemp();
@@ -142,16 +146,24 @@ module stb_model #(
         i_core  = 0.0;
         i_out   = 0.0;
         powered = 0;
+        after_stall = 0;
+        t_on    = 0.0;
         core_ok = 1'b0;
     end
 
     always #(DT) begin
+        if (stall) after_stall = 1;
         if (vdd < VDD_ON || stall || (!powered && vdd < VDD_START)) begin
             powered = 0;
             i_core  = 0.0;
         end else begin
+            if (!powered) t_on = $realtime;
             powered = 1;
-            i_core = i_core + (i_target() - i_core) * (1.0 - $exp(-DT / TAU));
+            if (!after_stall)
+                i_core = i_core + (i_target() - i_core) * (1.0 - $exp(-DT / TAU));
+            else if ($realtime - t_on >= T_KICK)
+                i_core = i_core + (i_target() - i_core) * (1.0 - $exp(-DT / TAU_RESTART));
+            if (after_stall && i_core >= 0.999 * i_target()) after_stall = 0;
         end
 
         // the held mirror gate keeps the outputs while the loop is open for the trim

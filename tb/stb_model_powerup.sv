@@ -16,6 +16,11 @@ module stb_model_powerup;
 
     localparam real T0 = 1000.0, TRAMP = 10000.0;    // ns
     real tcross, tvalid, sum0, sum1, sum2, sum3, imax, imin, imean, ik, lsb, dnl, inl;
+    real trelease, tlast_off = 0.0, ifinal;
+    logic monitor_on = 1'b0;
+
+    // last time output 0 was more than 1% off its settled value, while armed
+    always #10 if (monitor_on && (iout0 > 1.01 * ifinal || iout0 < 0.99 * ifinal)) tlast_off = $realtime;
     integer n, k;
 
     // 1 MHz, first rising edge at 0.5 us as in the transistor bench
@@ -78,6 +83,27 @@ module stb_model_powerup;
         $display("model_iout_ua = %.6f", sum1 / n * 1e6);
         $display("model_iout_ua = %.6f", sum2 / n * 1e6);
         $display("model_iout_ua = %.6f", sum3 / n * 1e6);
+        ifinal = sum0 / n;
+        monitor_on = 1'b1;
+
+        // a forced collapse for 2 us, as the collapse bench makes it: back within 1% and valid again
+        dut.stall = 1'b1;
+        #(2000.0);
+        dut.stall = 1'b0;
+        trelease = $realtime;
+        fork
+            wait (!valid);
+            #(5000.0);
+        join_any
+        disable fork;
+        if (valid) $display("stb_model_powerup: valid stayed high through the collapse");
+        else begin
+            wait (valid);
+            $display("model_t_valid_again_us = %.4f", ($realtime - trelease) / 1000.0);
+        end
+        #(20000.0);
+        $display("model_t_recover_us = %.4f", (tlast_off - trelease) / 1000.0);
+        monitor_on = 1'b0;
 
         // drift with the code held, box method over 0 to 85 C
         imax = 0.0; imin = 1.0; imean = 0.0;
