@@ -1,6 +1,7 @@
 # SpreadTrim Bias: build and check.
 #   make            xschem netlists of the leaf cells and the compiled trim logic, into build/
 #   make powerup    the whole-circuit power-up at typical: prints its figures, writes doc/plots/powerup.png
+#   make logic      the trim logic's bench around the model and its reset test (Icarus): prints their figures
 #   make test       the tests of the benches' own measurements (stand-ins with known answers) and of
 #                   the layout rule margins (make test-rules)
 #   make rules      the LU.b and wide-line spacing margins of build/gds/stb_core.gds and stb_opamp.gds
@@ -16,7 +17,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 VVP      := build/rtl/stb_ctrl.vvp
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists rtl powerup test test-rules rules check tools clean
+.PHONY: all netlists rtl powerup logic test test-rules rules check tools clean
 all: netlists rtl
 
 tools:
@@ -49,6 +50,9 @@ powerup: all $(filter build/venv/bin/python,$(PLOTPY))
 	signoff sim signoff/spreadtrim.toml powerup --corner tt
 	@mkdir -p doc/plots
 	$(PLOTPY) doc/plots/plot_powerup.py build/signoff/spreadtrim.sim.powerup/spec/powerup/tt/powerup.dat doc/plots/powerup.png
+
+logic:
+	bash bench/logic.sh
 
 # the tests of the benches' own measurements, on behavioural stand-ins with known answers
 test: all test-rules
