@@ -2,6 +2,7 @@
 #   make            xschem netlists of the leaf cells and the compiled trim logic, into build/
 #   make powerup    the whole-circuit power-up at typical: prints its figures, writes doc/plots/powerup.png
 #   make plots      the datasheet's curves from a signoff run's folders (SPECS, default CI's run)
+#   make logic      the trim logic's bench around the model and its reset test (Icarus): prints their figures
 #   make test       the tests of the benches' own measurements (stand-ins with known answers) and of
 #                   the layout rule margins (make test-rules)
 #   make rules      the LU.b and wide-line spacing margins of build/gds/stb_core.gds and stb_opamp.gds
@@ -19,7 +20,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 VVP      := build/rtl/stb_ctrl.vvp
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists rtl powerup plots test test-rules rules flow check tools clean
+.PHONY: all netlists rtl powerup plots logic test test-rules rules flow check tools clean
 all: netlists rtl
 
 tools:
@@ -58,6 +59,9 @@ powerup: all $(filter build/venv/bin/python,$(PLOTPY))
 SPECS ?= build/signoff/spreadtrim/spec
 plots: $(filter build/venv/bin/python,$(PLOTPY))
 	$(PLOTPY) doc/plots/plot_datasheet.py $(SPECS)
+
+logic:
+	bash bench/logic.sh
 
 # the tests of the benches' own measurements, on behavioural stand-ins with known answers
 test: all test-rules

@@ -138,8 +138,9 @@ module stb_model #(
         return i_settled(code, srch);
     endfunction
 
-    // comparator: out high (comp = 0) while the trial code is below the balance
-    assign comp = !(trim && (vid(code, srch) * W4 < 0.0));
+    // comparator: out high (comp = 0) while the trial code is below the balance. An explicit list, because a
+    // continuous assignment would not see vos_mm, which the function reads, change at run time.
+    always @(trim, code, srch, vos_mm) comp = !(trim && (vid(code, srch) * W4 < 0.0));
 
     // ---- core, start-up and mirror ----
     initial begin
