@@ -49,7 +49,8 @@ Plan review
      - blocking
      - Two-step CLOSE through a weak S_loop path; SETTLE counts only with core_ok high; a stall before VALID restores
        the reset code and searches again
-     - collapse bench, row recovery_time (CI); r6_midsearch (side); the logic bench is not built yet (listed)
+     - collapse bench, row recovery_time (CI); r6_midsearch (side); logic bench (core_ok dropped after every clock
+       edge of a power-up), row logic_bench; planted fault stall_keeps_trial_code (CI)
    * - R7. The start-up let go before the core could hold itself
      - blocking
      - The injector stays on until M4 carries at least 5% of its final current at every corner
@@ -82,7 +83,8 @@ Second review
      - major
      - Until VALID every stall restores the reset code and searches again; after VALID it keeps the code and
        restarts SETTLE
-     - collapse bench (CI), r6_midsearch (side); the logic bench that drops core_ok in every state is listed
+     - collapse bench (CI), r6_midsearch (side); logic bench, row logic_bench, with double stalls and a stall in
+       the 16-cycle resettle (CI)
    * - 4. The search unit's sign and the DAC's zero
      - major
      - Zero and reset state at code 16 with srch = 1; the search unit joins tn
