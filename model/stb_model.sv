@@ -5,57 +5,57 @@
 // op-amp's offset plus the trim DAC, whose units follow the core current), the start-up's threshold and the
 // loop's settling. The trim logic is the real stb_ctrl, instanced here, and the comparator it reads in trim
 // mode is the same DAC equation at the held bias. Currents are in A, voltages in V, temperature in C.
-// The defaults are the typical corner's fit (model bench, tt, extracted core and op-amp).
+// The defaults are the typical corner's fit (model bench at tt, extracted core and op-amp, CI run of 2026-12-25).
 `timescale 1ns/1ps
 module stb_model #(
-    parameter real T_FIT     = 27.0,        // fit temperature
-    parameter real VDD_FIT   = 1.2,         // fit supply
+    parameter real T_FIT       = 27.0,      // fit temperature
+    parameter real VDD_FIT     = 1.2,       // fit supply
 
     // core, output-referred: Iout = Iptat(T) + G2 Vgs(T) / (1 + TCR dT)
-    parameter real IP0       = 360.5e-9,    // PTAT term at T_FIT
-    parameter real KP        = 0.456e-3,    // PTAT term's departure from T / T_FIT, per K, K^2, K^3
-    parameter real KP2       = 0.0,
-    parameter real KP3       = 0.0,
-    parameter real VGS0      = 0.2375,      // diode VGS at T_FIT
-    parameter real DVGS      = -0.432e-3,   // its slope, V/K
-    parameter real DVGS2     = -0.211e-6,   // its curvature, V/K^2 and V/K^3
-    parameter real DVGS3     = 0.0,
-    parameter real G2        = 2.667e-6,    // mirror ratio over R2 at T_FIT, A/V
-    parameter real TCR       = 170e-6,      // rppd TC1
-    parameter real KLINE     = 0.717e-3,    // relative current change per V of vdd
+    parameter real IP0         = 360.3e-9,  // PTAT term at T_FIT
+    parameter real KP          = 496.2e-6,  // PTAT term's departure from T / T_FIT, per K, K^2, K^3
+    parameter real KP2         = 1.931e-6,
+    parameter real KP3         = -51.18e-9,
+    parameter real VGS0        = 0.2374,    // diode VGS at T_FIT
+    parameter real DVGS        = -430.7e-6, // its slope, V/K
+    parameter real DVGS2       = -89.04e-9, // its curvature, V/K^2 and V/K^3
+    parameter real DVGS3       = -2.63e-9,
+    parameter real G2          = 2.667e-6,  // mirror ratio over R2 at T_FIT, A/V
+    parameter real TCR         = 170e-6,    // rppd TC1
+    parameter real KLINE       = 574.1e-6,  // relative current change per V of vdd
 
     // loop: residual r = RA + RT dT + RB (VOS + vdac i / i_zero), current Icore (1 + S r + S2 r^2)
-    parameter real S         = 13.93,       // per V
-    parameter real S2        = -86.2,       // per V^2
-    parameter real RA        = 14.8e-6,
-    parameter real RT        = -1.82e-6,    // V/K
-    parameter real RB        = 0.995,
+    parameter real S           = 13.93,     // per V
+    parameter real S2          = -86.2,     // per V^2
+    parameter real RA          = 14.68e-6,
+    parameter real RT          = -1.837e-6, // V/K
+    parameter real RB          = 0.9951,
 
     // op-amp offset and trim DAC at the held bias: vid = VOS + vdac(code, srch)
-    parameter real VOS_SYS   = 49.6e-6,     // the corner's own offset (no mismatch)
-    parameter real VOS_MM    = 0.0,         // a mismatch sample's offset (vos_mm may be set at run time)
-    parameter real W0        = 0.975e-3,    // input-referred weight of code bit 0
-    parameter real W1        = 1.950e-3,
-    parameter real W2        = 3.899e-3,
-    parameter real W3        = 7.799e-3,
-    parameter real W4        = 15.597e-3,
-    parameter real WS        = -0.487e-3,   // the search unit
+    parameter real VOS_SYS     = 49.65e-6,  // the corner's own offset (no mismatch)
+    parameter real VOS_MM      = 0.0,       // a mismatch sample's offset (vos_mm may be set at run time)
+    parameter real W0          = 974.8e-6,  // input-referred weight of code bit 0
+    parameter real W1          = 1.95e-3,
+    parameter real W2          = 3.899e-3,
+    parameter real W3          = 7.799e-3,
+    parameter real W4          = 15.6e-3,
+    parameter real WS          = -487.5e-6, // the search unit
 
     // start-up and settling
-    parameter real VDD_START = 0.869,       // the start-up starts the core from here up
-    parameter real VDD_ON    = 0.612,       // a running core keeps within 10% down to here
-    parameter real THR       = 0.167,       // core_ok threshold, fraction of the final current
-    parameter real TAU       = 1482.0,      // ns, the loop's settling from a supply ramp
-    parameter real T_KICK    = 580.0,         // ns, after a collapse, until the start-up's kick moves the core
-    parameter real TAU_RESTART = 2648.0,   // ns, the settling after a collapse
-    parameter real VDDD_ON   = 0.6,         // logic and interface cells working
+    parameter real VDD_START   = 0.8691,    // the start-up starts the core from here up
+    parameter real VDD_ON      = 0.6119,    // a running core keeps within 10% down to here
+    parameter real THR         = 0.167,     // core_ok threshold, fraction of the final current
+    parameter real TAU         = 1483.0,    // ns, the loop's settling from a supply ramp
+    parameter real T_KICK      = 579.6,     // ns, after a collapse, until the start-up's kick moves the core
+    parameter real TAU_RESTART = 2648.0,    // ns, the settling after a collapse
+    parameter real VDDD_ON     = 0.6,       // logic and interface cells working
 
     // outputs
-    parameter real MATCH0    = 0.0,         // each output's relative error
-    parameter real MATCH1    = 0.0,
-    parameter real MATCH2    = 0.0,
-    parameter real MATCH3    = 0.0,
-    parameter real DT        = 10.0         // ns, the analog update step
+    parameter real MATCH0      = 0.0,       // each output's relative error
+    parameter real MATCH1      = 0.0,
+    parameter real MATCH2      = 0.0,
+    parameter real MATCH3      = 0.0,
+    parameter real DT          = 10.0       // ns, the analog update step
 ) (
     input  real  vdd,
     input  real  vddd,
