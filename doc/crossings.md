@@ -52,3 +52,117 @@ macro reaches VALID at 25.3 to 25.5 us, the loop keeps 68 deg of margin and 87 d
   (crossing_noise).
 
 These runs were made on the schematic before the core was drawn.
+
+## Attempts on the DAC's LSB
+
+The step is 2 RS Iu. Iu is a copy of the current into MND (the core's unit current through MRA plus the PTAT copy
+through MPT), scaled by MNM's fingers and raised by MNM's DIBL, because MNM's drain d follows vdd while MND's sits at
+its own VGS. We read these at the DAC's zero with zero-volt probes at MRC, MPT, MNM and one unit, in the dac bench's
+deck as `signoff sim` writes it, run again in ngspice with an operating point (schematic at the crossings; core and
+op-amp extracted at the locked corners):
+
+| Corner | Core copy (uA) | PTAT copy (uA) | RS (kohm) | RS x core copy (mV) | MNM's DIBL gain | V(d) (V) | Iu (nA) | lsb_mv |
+|---|---|---|---|---|---|---|---|---|
+| ss_hot | 0.973 | 0.130 | 26.07 | 25.4 | 1.163 | 0.730 | 19.5 | 1.018 |
+| ff_cold | 1.030 | 0.131 | 21.02 | 21.6 | 1.198 | 0.806 | 21.1 | 0.891 |
+| ff_hot_low | 1.026 | 0.168 | 21.34 | 21.9 | 1.188 | 0.751 | 21.5 | 0.924 |
+| ss_bcs | 1.242 | 0.122 | 21.02 | 26.1 | 1.155 | 0.768 | 23.9 | 1.006 |
+| ff_wcs | 0.779 | 0.141 | 26.07 | 20.3 | 1.274 | 1.032 | 17.9 | 0.936 |
+| sf | 1.047 | 0.130 | 23.45 | 24.5 | 1.215 | 0.954 | 21.8 | 1.026 |
+| fs | 0.952 | 0.127 | 23.45 | 22.3 | 1.209 | 0.856 | 19.8 | 0.931 |
+| tt | 0.994 | 0.128 | 23.45 | 23.3 | 1.213 | 0.903 | 20.7 | 0.975 |
+| ss_cold | 0.974 | 0.097 | 25.68 | 25.0 | 1.175 | 0.789 | 19.1 | 0.985 |
+| ff_hot | 1.021 | 0.177 | 21.34 | 21.8 | 1.242 | 1.007 | 22.6 | 0.975 |
+
+RS times the core's current spreads from 20.3 mV (ff_wcs) to 26.1 mV (ss_bcs). That current is dV/R1 plus VGS/R2,
+and the diodes' VGS moves with the NMOS process and with the current itself, so an I R product of it is only as
+steady as VGS (sf against fs alone gives 24.5 and 22.3 mV). The PTAT copy and MNM's DIBL gain were set to bring
+ss_cold and ff_hot together. The DIBL gain is larger at the fast corners, which helps, but it also follows vdd
+(1.242 at ff_hot, 1.188 at ff_hot_low), so the two diagonals part. Side runs on the same decks with the DAC's
+netlist edited show how far a blend can go: with MNM's drain held at nr by an ideal cascode the steps spread from
+0.733 to 0.874 mV, and no PTAT share (MPT 1.4u, 2.8u, 4.2u) nor ideal fixed drain level (0.3, 0.6, 0.9 V) brought
+the ratio of the largest to the smallest step over the ten corners under 1.15. The window allows 1.033.
+
+The three attempts, each built into the netlists and run with `signoff sim` (dac bench, lsb_mv, the largest step;
+crossings on the schematic, locked corners with the core and op-amp extracted unless noted):
+
+| Attempt | ss_hot | ff_cold | ff_hot_low | ss_bcs | ff_wcs | sf | fs | tt | ss_cold | ff_hot | Outcome |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| Before | 1.018 | 0.891 | 0.924 | 1.006 | 0.936 | 1.026 | 0.931 | 0.975 | 0.985 | 0.975 | |
+| 1. PTAT share doubled (MPT 2.8u, MND 36 fingers) | 1.031 | 0.894 | 0.947 | 0.997 | 0.967 | 1.029 | 0.942 | 0.982 | 0.977 | 1.004 | ff_hot leaves; not kept |
+| 2. MNM cascoded (MNC 2u/2u, gate on tc; MND 29 fingers) | 1.066 | 0.900 | 0.953 | 1.046 | 0.908 | 1.010 | 0.948 | 0.976 | 1.010 | 0.963 | wider; not kept |
+| 3. RS1, RS2 at R1's width (0.5u x 45.5u; stb_opamp, locked corners schematic) | 1.008 | 0.884 | 0.916 | 0.998 | 0.927 | 1.017 | 0.923 | 0.967 | 0.977 | 0.968 | same spread; not kept |
+
+1. The PTAT copy's I R does not follow the NMOS process, so a larger share of it should dilute the core's process
+   term. MND went from 33 to 36 fingers to put tt back near 0.98 mV. The spread barely moved (0.894 to 1.031 mV,
+   reach 13.85 mV at ff_cold), because the PTAT share adds a temperature term of the same size, and ff_hot left the
+   window at a locked corner.
+2. An NMOS cascode with its gate on tc (0.44 to 0.71 V, ground-referred) holds MNM's drain near 0.2 to 0.4 V
+   whatever vdd is, so the DIBL gain should lose its supply term. It lost its process term too: the steps spread
+   from 0.900 to 1.066 mV, and ss_cold (1.010) and ff_hot (0.963) left the window.
+3. RS is 1u wide and the core's R1 and R2 are 0.5u wide, so a width term of the passives' corners could differ
+   between them. At 0.5u x 45.5u every step fell by about 0.8% and the ratio of ss_bcs to ss_cold stayed at 1.021,
+   so the passives' term does not come from the width. The spread is unchanged (0.884 to 1.017 mV) and tt falls
+   out (0.967).
+
+The miss stays open. A blend of the core's copies cannot hold 3% over the process, so the units need a
+reference whose I R does not follow the MOS process (for example a VBE of the kit's npn13G2 in place of the diodes'
+VGS in a small reference of the DAC's own), or a window that the locked rows do not fix at 3%. Neither was tried.
+
+## Attempts on the comparator's noise
+
+We split the .noise run of the noise bench at ss_hot into its devices (the per-device integrated input noise over
+10 kHz to 200 kHz, in the bench's deck as `signoff sim` writes it, run again in ngspice, schematic). The total is
+32.75 uV rms (0.0983 mV three sigma) against 30.0 uV for the 0.09 mV row:
+
+| Devices | Each (uV rms) | Share of the power |
+|---|---|---|
+| M1, M2 (input pair) | 15.6 | 45% (of each: channel thermal 61%, PSP's igig 23%, flicker 16%) |
+| RS1, RS2 (source resistors) | 10.3 | 20% |
+| RL3, RL4 (load resistors) | 10.0, 10.3 | 19% |
+| M3, M4 (mirror load) | 8.3, 8.6 | 13% |
+| the rest (M7, the DAC's units) | under 1 | 2% |
+
+RS's thermal noise refers to the input as it is (4kT RS, 22.7 nV/rtHz at 26 kohm and 85 C). The load's noise
+current refers through the degenerated pair, which has about RS + 1/gm per side, and gm RS is near 0.8 here, so
+the load's share goes nearly as RS squared and hardly falls with more pair current. The pair's own thermal noise
+falls as its current rises. At ff_wcs the total is 32.2 uV for the same reasons (wcs passives, 85 C).
+
+| Attempt | ss_hot | ff_cold | ff_hot_low | ss_bcs | ff_wcs | sf | fs | tt | ss_cold | ff_hot | Outcome |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| Before | 0.0983 | 0.0764 | 0.0894 | 0.0771 | 0.0967 | 0.0836 | 0.0846 | 0.0857 | 0.0859 | 0.0897 | |
+| 1. 32 always-on units a side (stb_trimdac) | 0.0923 | 0.0720 | 0.0850 | 0.0716 | 0.0925 | 0.0788 | 0.0798 | 0.0805 | 0.0798 | 0.0855 | still over at ss_hot, ff_wcs; not kept |
+| 2. RS1, RS2 halved (1u x 45.5u, stb_opamp) and Iu doubled; locked corners schematic | 0.0812 | 0.0629 | 0.0745 | 0.0631 | 0.0800 | 0.0684 | 0.0697 | 0.0691 | 0.0685 | 0.0733 | mends; stb_opamp, not kept |
+| 3. RSP, RSN (1u x 94u) beside RS1, RS2 in stb_trimdac and Iu doubled | 0.0813 | 0.0630 | 0.0746 | 0.0632 | 0.0802 | 0.0686 | 0.0699 | 0.0704 | 0.0698 | 0.0745 | mends; fails trim_silent at ss_cold, not kept |
+
+Figures are vn3_mv of the noise bench (crossings on the schematic, locked corners with the core and op-amp extracted
+unless noted). The dac bench's figures of each attempt:
+
+| Attempt | lsb_mv at the crossings (ss_hot, ff_cold, ff_hot_low, ss_bcs, ff_wcs, sf, fs) | lsb_mv at tt, ss_cold, ff_hot | smallest step, reach at the locked corners |
+|---|---|---|---|
+| 1 | 1.035, 0.905, 0.953, 1.019, 0.971, 1.042, 0.945 | 0.990, 0.997, 1.010 | 0.990 mV, 15.34 mV |
+| 2 | 1.000, 0.879, 0.913, 0.988, 0.930, 1.011, 0.919 | 0.963, 0.969, 0.970 (schematic) | 0.962 mV, 14.92 mV |
+| 3 | 1.014, 0.890, 0.925, 1.001, 0.943, 1.024, 0.931 | 0.974, 0.980, 0.979 | 0.973 mV, 15.09 mV |
+
+1. Extra current in the pair lowers its own noise without touching the LSB. A 25.6u x 80u device of 32 unit fingers
+   on each of tp and tn adds about 0.6 uA a side. In the same per-device split at ss_hot the pair fell from 15.6
+   to 13.6 uV each, but the load's resistors barely moved (10.3 to 9.8 uV), and the figure stayed over at ss_hot
+   and ff_wcs (0.092). The extra current also moved the second stage's balance, so the op-amp's offset at the DAC's zero rose from 0.04 to 0.10 mV to 1.0 to 1.8 mV,
+   and the LSB rose 1.5% (ff_hot 1.010 mV).
+2. Halving RS halves its own share and quarters the load's. MNM at 4 fingers doubles Iu, so that 2 RS Iu stays near
+   its value. The noise is mended at every corner (0.081 mV at worst, ss_hot), but the LSB fell 1.3% (tt 0.963 mV,
+   below 0.968) and RS would need retuning, and stb_opamp is drawn.
+3. The same halving, made in the DAC: stb_trimdac owns tc, tp and tn, so two rppd resistors of RS's width from tc
+   to tp and to tn sit in parallel with RS1 and RS2, and MNM doubles Iu. At 94u rather than 91u the LSB at the three
+   corners stays inside its window below its old largest step (0.985 mV), which keeps the half-LSB part of
+   trim_silent where it was. The noise is 0.081 mV at worst (ss_hot), 0.075 mV at the locked corners. The op-amp's
+   offset at the DAC's zero rises to 0.43 to 0.57 mV, and the run-mode loop's phase margin is 62.4 deg at worst (tt,
+   loop bench, extracted; 73.2 deg in the CI run of the README). At the three locked corners (extracted) the rows of
+   the dac, dacloop, loop, powerup and noise benches held: smallest step 0.973 mV, reach 15.09 mV, overshoot 0.09%
+   at most, gain 87.2 dB, iout 0.972 to 1.024 uA, valid at 25.50 us at worst, idd 10.28 uA at tt. The trim bench did not:
+   at tt all 30 samples held (trim_silent 0.494 mV at worst, sample 24), but at ss_cold sample 1 ended at
+   0.585 mV (untrimmed -0.127 mV, code 15) against the 0.51 mV of trim_silent, and we stopped the run after 13
+   samples. The search's result is about 0.1 mV beyond half an LSB the run-mode balance there, which points at the larger
+   systematic offset (the comparator's threshold in trim mode no longer sits where the closed loop balances); we
+   did not isolate it. Not kept, so the noise miss stays open. The way on is this change with the second stage's
+   balance (M6) set again for the new pair current, which is a change of stb_opamp.

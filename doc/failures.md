@@ -79,6 +79,15 @@ project's own benches and measurements, found by their tests (tests/meas/run.sh)
   2.4% low at ff_hot (dac bench). Fix: a PTAT part (MPT, on pb, ~1/11 of the bias at tt) so that the LSB is
   equal at ss_cold and ff_hot, then Rs (l) set to centre the LSB in the window that the LSB and range rows
   leave: 0.982 / 0.989 / 0.995 mV at tt / ss_cold / ff_hot.
+- **The LSB leaves its window at the crossings** (0.891 to 1.026 mV, dac bench, crossings): RS times the core's
+  current follows the diodes' VGS over the MOS process (20.3 to 26.1 mV), and MNM's DIBL gain, which partly makes up
+  for it at ss_cold and ff_hot, follows vdd. A doubled PTAT share and a cascode on MNM (gate on tc) both left the
+  spread at 1.15 or wider. Fix: none yet (doc/crossings.md, signoff/pending).
+- **Always-on units on tp and tn, tried for the comparator's noise, unbalanced the second stage**: 0.6 uA more a
+  side moved the op-amp's offset at the DAC's zero to 1.0 to 1.8 mV and gained little noise, because the load's
+  share refers through RS. Fix: none kept. RSP, RSN in parallel with RS and twice the unit current mended the
+  noise (0.081 mV at ss_hot) but left a 0.45 mV systematic offset, and one trim sample at ss_cold ended at
+  0.585 mV (trim_silent 0.51); the second stage's balance has to follow the pair current (doc/crossings.md).
 
 ## Hold, logic and the trim's accuracy (stb_hold, stb_ctrl)
 - **One trim sample of 30 at ff_hot ended at 0.662 mV** (untrimmed -2.88 mV; code 19 where 18 was right;
