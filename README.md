@@ -58,11 +58,12 @@ band (.noise from 10 kHz, below which the noise is slower than the search and th
 ## Results
 
 Each row's worst figure over tt, ss_cold and ff_hot, first with the reference core and the op-amp extracted from
-their layouts (Magic, C only; the configuration CI runs, `signoff run signoff/spreadtrim.toml` of 2026-12-25), then
-on the schematic (the same netlists before the two cells took their layouts, a `signoff run` of the same day). With the
-cells drawn, the core and startup benches read MP's and M4's currents on replicas at the macro's nodes. Mismatch rows ran 30 fixed-seed samples a
-corner; mismatch draws follow the netlist's device order, so the samples of the two columns are not the same
-draws.
+their layouts (Magic, C only; the configuration CI runs, `signoff run signoff/spreadtrim.toml` in `.ci/run` on a
+clean clone of bd13c67, 2026-12-25), then on the schematic (the same netlists before the two cells took their
+layouts, a `signoff run` of the same day; the rows added since then were not run on the schematic). With the cells
+drawn, the core and startup benches read MP's and M4's currents on replicas at the macro's nodes. Mismatch rows ran
+30 fixed-seed samples a corner; mismatch draws follow the netlist's device order, so the samples of the two columns
+are not the same draws. The model and logic rows come from the model and from Icarus, as their names say.
 
 | Row | Limit | Extracted (worst, corner) | Schematic (worst, corner) |
 |---|---|---|---|
@@ -82,9 +83,15 @@ draws.
 | compliance | at most 1 % at 1.08 V | 0.082 % (ff_hot) | 0.083 % (ff_hot) |
 | phase_margin | at least 55 deg | 73.2 deg (ff_hot) | 73.5 deg (ff_hot) |
 | output_match (stretch) | at most 1 % | 0.59 % (tt sample 3): met | 0.57 % (tt sample 20): met |
-| model_agreement, logic_bench, logic_reset | see the locked file | not built (signoff/pending) | |
-| flow_violations | 0 | 0 (`signoff sim ... flow`, not yet in a CI run) | |
-| flow_slack_slow, flow_slack_fast (5% derate) | at least 0 ns | 0.380 ns (slow), 0.128 ns (fast), both hold | |
+| model_agreement (model against transistors) | at most 2 % | 0.081 % (ff_hot; 0.005 tt, 0.058 ss_cold) | not run |
+| logic_bench (Icarus, around the model) | 0 failures | 0 of 305 cases | |
+| logic_reset (Icarus) | 0 unknown outputs | 0 of 1820 samples | |
+| flow_violations (OpenROAD) | 0 | 0 | |
+| flow_slack_slow, flow_slack_fast (5% derate) | at least 0 ns | 0.378 ns (slow), 0.129 ns (fast), both hold | |
+| model_drift (own, from the model) | at most 250 ppm/C | 107.2 ppm/C (ff_hot) | not run |
+| order_valid (own: vddd 20 us first; vdd dip) | at most 30 us | 25.50 us (ss_cold, vddd first) | not run |
+| order_settle (own) | at most 30 us | 23.65 us (ss_cold, vddd first) | not run |
+| order_code (own: code kept through a vdd dip) | 1 | 1 | not run |
 | ipt_ptat (own, R1) | 1.2 to 1.45 | 1.279 (ff_hot) to 1.341 | 1.279 to 1.341 |
 | srch_shift (own, R2, signed) | 0.45 to 0.55 LSB | 0.500 LSB | 0.500 LSB |
 | dac_step_min (own) | at least 0.968 mV | 0.973 mV (ff_hot) | 0.974 mV (ff_hot) |
@@ -107,9 +114,47 @@ Metal5 within 2.24 um of another, and no TopMetal2. The two trim rows are the ti
 comparator_noise 0.3 uV on the extracted core, so that their sum, 0.590 mV at tt and at most 0.59 mV at every
 corner, is under the 0.6 mV of offset_after_trim.
 
+Four planted faults are caught in the same runs: search_unit_wrong_side (row srch_shift), r2b_segments_of_r1 (R2b
+drawn with R1's eight segments, row model_drift at 340 ppm/C), stall_keeps_trial_code (row logic_bench) and, in the
+drawn core's configuration, m5_unit_on_va (LVS).
+
 Beside CI, doc/crossings.md records each block's shortest bench at seven crossings of process, supply, temperature
 and passives (schematic). Every block works there; the DAC's LSB, the output current against the passives, drift at
-ff_wcs and the comparator's noise at two crossings miss their rows' limits and are listed in `signoff/pending`.
+ff_wcs and the comparator's noise at two crossings miss their rows' limits and are listed in `signoff/pending`, with
+the design attempts made on them.
+
+## The model and the logic
+
+The model bench (`bench/model.sh`) runs four simulations at the corner it is given: the block runs of
+`bench/model_fit.sp` (the 32 codes in run mode, the supply and temperature sweeps, a start from a supply ramp and a
+forced collapse), the dac and startup benches, and the transistors' power-up. `bench/model_fit.py` fits the model's
+parameters from the first three, the model runs the power-up's stimulus in Icarus, and error_pct compares the
+settled currents. In the CI run above the model found the transistors' code at each corner and agreed within 0.081%;
+its other figures against the transistors' own benches were:
+
+| Figure (CI run) | tt | ss_cold | ff_hot | Transistors' bench |
+|---|---|---|---|---|
+| valid after the supply reaches 1.08 V, model | 25.50 us | 25.50 us | 25.32 us | powerup: 25.50 / 25.50 / 25.32 us |
+| valid again after a 2 us collapse, model | 18.50 us | 18.50 us | 18.31 us | collapse: 18.50 / 19.50 / 18.32 us |
+| back within 1% after the collapse, model | 12.76 us | 15.81 us | 11.49 us | collapse: 12.82 / 16.50 / 11.69 us |
+| drift with the code held, model | 20.2 ppm/C | 45.0 ppm/C | 107.2 ppm/C | drift: 20.7 / 50.1 / 102.9 ppm/C |
+
+Beside CI the model bench also ran at the seven crossings (`signoff sim bench/side/crossings.toml model`,
+schematic, 2026-12-25): error_pct 0.003 to 0.11%, except fs, where the model's search ended one code below the
+transistors' (15 against 16) and the settled current differed by 1.31%. The balance there lies within a few
+microvolts of a decision, where the transistor comparator's own dynamic error decides.
+
+Records too long for the transistors come from the model. The logic bench (`make logic`, 57 s) runs 305 power-ups
+of the model with the real stb_ctrl: 200 seeded random offsets over +-25 mV with random supply, temperature and
+release phase, nine full supply ramps, fixed offsets at the DAC's ends, and core_ok dropped after every clock edge of
+a power-up, before and after VALID. Every search ended on the nearest code. Without a retry valid rose within 25.98
+us; the 95 power-ups whose offset lay beyond the DAC's reach railed, were retried once and raised valid within 46.96
+us. The DAC's linearity from the fitted bit weights is within 0.0013 LSB (DNL) and 0.0007 LSB (INL) at every corner,
+and the fit leaves at most 3.5 uV of the transistors' 64-point transfer unexplained.
+
+The logic's flow (`make flow`, two cores, 181 s in the CI run) gives 233 cells with 3050 um2 of cell area (27
+registers), no routing or antenna violation, and 0.378 ns (slow) and 0.129 ns (fast) of worst slack with a 5% derate,
+both on a hold check.
 
 ## What the project needs
 
@@ -142,8 +187,6 @@ Timings on this machine (8 cores): one run of the trim bench (one sample, the wh
 of transient) takes about 27 s of CPU (800 s for 30 samples). `.ci/run` on a clean clone with an empty HOME took
 1184 s (19.7 min): the measurement and rule tests, the layout, `signoff run signoff/spreadtrim.toml` (1113 s for
 its rows, the 90 trim runs most of it) and `signoff run signoff/spreadtrim_core.toml` (13 s), inside the 30 min aim.
-The logic's flow (`make flow`, two cores) takes about 55 s and gives 233 cells with 3050 um2 of cell area (27
-registers); its worst slack is a hold check at both corners.
 
 ## Where things are
 
