@@ -9,7 +9,7 @@ op-amp, open loop, as the comparator, while the mirror gate is held on a MIM cap
 start-up restarts the core whenever it stalls, and the trim logic keeps its code through such a stall.
 
 Unless a line says otherwise, every figure below comes from `signoff run signoff/spreadtrim.toml` of
-RUNDATE on a clean clone (CI), with the reference core and the op-amp simulated from their extracted
+2026-12-25 in `.ci/run` on a clean clone of bd13c67 (CI), with the reference core and the op-amp simulated from their extracted
 layouts (Magic, C only) and the other four analog blocks from their schematics. "Schematic" figures come
 from the `signoff run` of 2026-12-25 made before the two cells were drawn. Typical is tt (1.2 V, 27 C);
 the extremes are ss_cold (ss, 1.08 V, 0 C, worst-case passives) and ff_hot (ff, 1.32 V, 85 C, best-case
@@ -37,7 +37,6 @@ passives).
 | Junction temperature | 0 | 27 | 85 | C |
 | clk frequency | 0.87 | 1.0 | 1.0 | MHz |
 | Output voltage (each iout, at vdd = 1.08 V) | 0.1 | | 0.7 | V |
-| Load | | | | the gate of a diode-connected NMOS (2u/2u in the benches) |
 
 The clock bound follows from the count: valid rises 26 clock edges after rst_n, 25.3 to 25.5 us at 1 MHz, so
 a clock up to 15% slow still meets 30 us.
@@ -49,7 +48,24 @@ fixed-seed samples per corner.
 
 | Parameter | Condition | Min | Typ (tt) | Max | Schematic | Unit |
 |---|---|---|---|---|---|---|
-TABLE
+| Output current, each output | trimmed, no mismatch | 0.968 (ss_cold) | 0.988 | 1.029 (ff_hot) | 0.971 to 1.034 | uA |
+| Output current, 30 mismatch samples | tt, after trim | 0.973 | | 1.015 | 0.978 to 1.017 | uA |
+| Spread of the four outputs | 30 samples, tt | | | 0.59 | 0.57 | % |
+| Drift, box method, 0 to 85 C | code held | | 20.7 | 102.9 (ff_hot) | 100.8 | ppm/C |
+| Line, 1.08 to 1.32 V | | | 0.022 | 0.066 (ff_hot) | 0.066 | % |
+| Compliance, 0.1 to 0.7 V | vdd = 1.08 V | | | 0.082 (ff_hot) | 0.083 | % |
+| Valid, from vdd reaching 1.08 V | 10 us ramp | 25.32 (ff_hot) | 25.50 | 25.50 | 25.50 | us |
+| Outputs within 1%, from vdd reaching 1.08 V | 10 us ramp | 23.32 | 23.50 | 23.65 (ss_cold) | 23.60 | us |
+| Outputs within 1% after a 2 us collapse | code held | 11.69 | 12.82 | 16.50 (ss_cold) | 16.45 | us |
+| Supply current from vdd, outputs excluded | valid | 8.35 (ss_cold) | 9.56 | 11.59 (ff_hot) | 9.60 at tt | uA |
+| Supply current from vddd | valid | | 0.012 | 0.108 (ff_hot) | 0.108 | uA |
+| Op-amp offset before trim | 30 samples a corner | -1.27 (tt) | sigma 0.51 | 0.98 (tt) | sigma 0.51 to 0.55 | mV |
+| Op-amp offset after trim | 90 samples | | | 0.504 | 0.480 | mV |
+| Trim DAC step | 32 codes, srch 0 | 0.973 | 0.975 | 0.985 (ss_cold) | 0.974 to 0.985 | mV |
+| Trim DAC reach, smaller end | | 15.09 (ff_hot) | 15.11 | | 15.11 | mV |
+| Reference-loop phase margin | | 73.2 (ff_hot) | 73.4 | 75.0 | 73.5 | deg |
+| Op-amp gain, run mode | DC | 87.3 (ff_hot) | 92.0 | | 87.3 | dB |
+| Start-up threshold, of M4's final current | | 13.2 (ff_hot) | 16.7 | | 13.1 | % |
 
 The offset after trim is split in two of our own rows: the silent search (the transient has no noise) must
 end within 0.51 mV in every sample, and three sigma of the comparator's noise over one decision's band must
@@ -57,7 +73,20 @@ stay within 0.09 mV. Both margins are thin (see the README).
 
 ### Stretch and unmet figures
 
-STRETCH
+Both stretch rows are met: drift at most 102.9 ppm/C against 120 (drift_stretch), and the four outputs within
+0.59% of one another in every sample against 1% (output_match). The specification's rows hold at the three corners.
+At the crossings of process, supply, temperature and passives that lie between them (doc/crossings.md, schematic,
+beside CI) four figures miss and are listed in signoff/pending with the design attempts made on them:
+
+| Figure | Crossing | Value | Limit |
+|---|---|---|---|
+| Output current | ff_wcs, ss_bcs | 0.785, 1.234 uA | 0.8 to 1.2 uA |
+| Drift | ff_wcs | 389 ppm/C | 250 ppm/C |
+| Trim DAC step | off the ss_cold / ff_hot diagonal | 0.891 to 1.026 mV | 0.968 to 1.000 mV |
+| Comparator noise, three sigma (estimate) | ss_hot, ff_wcs | 0.098, 0.097 mV | 0.09 mV of the trim's split |
+
+The absolute current follows the rppd sheet resistance and the diodes' VGS. The later revision's absolute trim
+against an off-chip resistor is meant to take that out.
 
 ## Trim sequence
 
@@ -92,28 +121,34 @@ valid    ___________________________________________________________________/‾
 | VALID | | valid 1 |
 
 A search that ends on code 0 or 31 is repeated once from the reset state. The DAC reaches 15.1 mV or more on
-either side (dac bench), about 27 times the untrimmed offset's sigma.
+either side (dac bench), about 30 times the untrimmed offset's sigma, so a railed code means a disturbed search
+or a defect. An offset beyond the reach still rails after the retry, and valid then rises up to 47 us after
+the supply (logic bench, from the model).
 
 ## Power-up, stall and supply order
 
 With both supplies on one 10 us ramp and rst_n released as vdd crosses 1.08 V, valid rises 25.3 to 25.5 us
-after that crossing and every output is within 1% of its final value 23.5 to 23.7 us after it (powerup
+after that crossing and every output is within 1% of its final value 23.3 to 23.7 us after it (powerup
 bench). The outputs overshoot by about 30% while the supply is still ramping, before valid.
 
 ![power-up at typical](plots/powerup.png)
 
 If the core stalls (collapse bench: the mirror gate pulled to vdd for 2 us after valid), valid falls, the
-code is kept, and the outputs are back within 1% within RECOVERY us of the release. Until valid has first
-risen, a stall returns the logic to the reset code and starts a new search.
+code is kept, and the outputs are back within 1% within 11.7 to 16.5 us of the release (valid again after
+18.3 to 19.5 us, collapse bench). Until valid has first risen, a stall returns the logic to the reset code and
+starts a new search. core_ok reaches the logic through a two-flop synchroniser, so a stall that begins in the
+two cycles before valid's edge still lets valid rise for one cycle before it falls (logic bench).
 
 The two supplies may come in either order (lag and order benches). With vddd 20 us late, the loop runs
-closed at the DAC's unpowered lines, the outputs stay within LAGPEAK% of their final value, and valid rises
-LAGVALID us after vddd reaches 1.08 V. With vdd 20 us late, core_ok reads low (its inverter is on vdd), so the
-logic waits; valid rises ORDERLATE us after vdd reaches 1.08 V. rst_n must be held low until vdd has reached
+closed at the DAC's unpowered lines, the outputs stay within 1.06% of their final value, and valid rises
+25.3 to 25.5 us after vddd reaches 1.08 V. With vdd 20 us late, core_ok reads low (its inverter is on vdd), so the
+logic waits; valid rises 22.3 to 25.5 us after vdd reaches 1.08 V. rst_n must be held low until vdd has reached
 1.08 V: with rst_n released on vddd alone and vdd late, the search can run while vdd is still ramping, and
 at ff_hot valid rose 0.5 us before the outputs were within 1% (1.7% off; order bench, listed in
 signoff/pending). A dip of vdd to 0 with vddd up is seen as a stall once vdd falls below about 0.6 V: valid
-falls, the code is kept, and valid returns ORDERCYCLE us after vdd is back at 1.08 V.
+falls, the code is kept, and valid returns 14.1 to 17.5 us after vdd is back at 1.08 V (order bench). valid is
+not a supply monitor: on a 10 us fall the outputs leave their 1% band at vdd = 1.17 V (tt) to 1.30 V (ff_hot),
+while valid falls only 7.3 to 7.5 us after the fall begins.
 
 ## Curves
 
@@ -147,11 +182,21 @@ size).
 The model bench fits the parameters at each corner from block runs and compares the model's settled output
 current with the transistors' power-up at that corner:
 
-MODELTABLE
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Settled output current, model | 0.9878 uA | 0.9682 uA | 1.0280 uA |
+| Settled output current, transistors (power-up) | 0.9879 uA | 0.9677 uA | 1.0288 uA |
+| Disagreement (row model_agreement, at most 2%) | 0.005% | 0.058% | 0.081% |
+| Trim code, model and transistors | 15, 15 | 15, 15 | 16, 16 |
+| Drift with the code held, model and drift bench | 20.2, 20.7 ppm/C | 45.0, 50.1 ppm/C | 107.2, 102.9 ppm/C |
+
+At the seven crossings (schematic, beside CI) the disagreement was 0.003 to 0.11%, except at fs, where the model's
+search ended one code below the transistors' and the currents differed by 1.31%. A code off the transistors' is the
+model's largest error, about 1.3% of the current for one LSB of residual offset.
 
 ## Trim logic
 
-stb_ctrl goes through the kit's OpenROAD flow (flow/, sg13g2_stdcell) in FLOWTIME: 233 cells, 3050 um2 of cell
-area with 27 registers, no routing or antenna violation, worst slack SLACKSLOW ns at the slow corner and
-SLACKFAST ns at the fast corner with a 5% derate (the worst path is a hold check at both). Its self-checking
+stb_ctrl goes through the kit's OpenROAD flow (flow/, sg13g2_stdcell) in 181 s (CI run): 233 cells, 3050 um2 of cell
+area with 27 registers, no routing or antenna violation, worst slack 0.378 ns at the slow corner and
+0.129 ns at the fast corner with a 5% derate (the worst path is a hold check at both). Its self-checking
 bench around the model and its reset test are summarised in the README.
