@@ -159,7 +159,8 @@ Review of the changed plan
    * - C1. With vdd absent core_ok read "ok": vddd first and vdd 26 us later reached VALID with a railed code
      - blocking
      - core_ok's inversion on vdd (an unpowered macro reads as stalled); the chip's POR must follow vdd, as the
-       datasheet is to state
+       datasheet states. With the POR on vddd alone the order bench still reaches VALID on the right code, but at
+       ff_hot valid rose 0.51 us before the outputs were within 1% (1.7% off), which the datasheet also states
      - lag bench (vddd late); order bench (vddd first, and vdd cycled with vddd up), rows order_valid,
        order_settle, order_code (CI)
    * - C2. The phase margin would fall under 55 deg with the larger diodes and pair
