@@ -177,6 +177,7 @@ both on a hold check.
     make layout     # the drawn core (layout/*.tcl in Magic): GDS into build/gds/
     make rules      # our own LU.b and wide-line spacing margins on that GDS
     make flow       # the trim logic through OpenROAD-flow-scripts (build/flow/): violations, slacks, cells, area
+    make logic      # the trim logic's testbench around the model and its reset test (Icarus): failures, unknowns
     make check      # the test command: build from source (netlists, logic, layout), the measurement and rule
                     # tests, then signoff run on every configuration in signoff/
 
@@ -197,6 +198,8 @@ its rows, the 90 trim runs most of it) and `signoff run signoff/spreadtrim_core.
   its one-vector wrapper for d_cosim
 - `model/stb_model.sv` the real-number model; `bench/model.sh` its command bench (block runs in
   `bench/model_fit.sp`, the fit in `bench/model_fit.py`, the model's power-up in `tb/stb_model_powerup.sv`)
+- `tb/stb_logic_bench.sv` the logic's self-checking testbench around the model, `tb/stb_ctrl_reset.sv` its reset
+  test, `bench/logic.sh` the command bench that builds and runs both
 - `flow/` the logic's OpenROAD flow: `run.sh` (the flow bench), the ORFS `config.mk`, `stb_ctrl.sdc`, and
   `final.tcl`, which times the routed block at one Liberty corner
 - `bench/*.sp` the benches (plain ngspice decks; `bench/dut.inc` holds the macro's instance and loads),
