@@ -59,6 +59,7 @@ module stb_model #(
 ) (
     input  real  vdd,
     input  real  vddd,
+    input  real  vss,
     input  logic clk,
     input  logic rst_n,
     output real  iout0,
@@ -98,7 +99,7 @@ module stb_model #(
 
     // the core with no residual offset
     function automatic real i_ideal();
-        return (i_ptat() + i_ctat()) * (1.0 + KLINE * (vdd - VDD_FIT));
+        return (i_ptat() + i_ctat()) * (1.0 + KLINE * (vdd - vss - VDD_FIT));
     endfunction
 
     function automatic real vdac(input logic [4:0] c, input logic s);
@@ -134,7 +135,7 @@ module stb_model #(
 
     // with the logic unpowered every line is low and the DAC's two halves carry no code: its zero
     function automatic real i_target();
-        if (vddd < VDDD_ON) return i_zero();
+        if (vddd - vss < VDDD_ON) return i_zero();
         return i_settled(code, srch);
     endfunction
 
@@ -154,7 +155,7 @@ module stb_model #(
 
     always #(DT) begin
         if (stall) after_stall = 1;
-        if (vdd < VDD_ON || stall || (!powered && vdd < VDD_START)) begin
+        if (vdd - vss < VDD_ON || stall || (!powered && vdd - vss < VDD_START)) begin
             powered = 0;
             i_core  = 0.0;
         end else begin
@@ -169,7 +170,7 @@ module stb_model #(
 
         // the held mirror gate keeps the outputs while the loop is open for the trim
         if (!powered) i_out = 0.0;
-        else if (!(hold && vddd >= VDDD_ON)) i_out = i_core;
+        else if (!(hold && vddd - vss >= VDDD_ON)) i_out = i_core;
 
         core_ok = powered && i_core >= THR * i_target();
         iout0 = i_out * (1.0 + MATCH0);
@@ -179,12 +180,12 @@ module stb_model #(
     end
 
     // ---- the trim logic, on vddd ----
-    assign rst_int = rst_n && vddd >= VDDD_ON;
+    assign rst_int = rst_n && vddd - vss >= VDDD_ON;
 
     stb_ctrl u_ctrl (
         .clk(clk), .rst_n(rst_int), .comp(comp), .core_ok(core_ok),
         .hold(hold), .trim(trim), .eq(eq), .srch(srch), .code(code), .valid(valid_int)
     );
 
-    assign valid = valid_int && vddd >= VDDD_ON;
+    assign valid = valid_int && vddd - vss >= VDDD_ON;
 endmodule

@@ -29,7 +29,7 @@ module stb_logic_bench;
     logic valid;
 
     stb_model dut (
-        .vdd(vdd), .vddd(vddd), .clk(clk), .rst_n(rst_n),
+        .vdd(vdd), .vddd(vddd), .vss(0.0), .clk(clk), .rst_n(rst_n),
         .iout0(iout0), .iout1(iout1), .iout2(iout2), .iout3(iout3), .valid(valid)
     );
 

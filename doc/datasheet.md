@@ -170,8 +170,9 @@ The drawn reference core (layout/stb_core.tcl, 85.8 x 103.8 um):
 
 ## Real-number model
 
-model/stb_model.sv models the macro for the chip's simulations. Its ports are the macro's pins (vdd, vddd and
-the four currents as `real`, clk, rst_n and valid as logic), and it instances the real stb_ctrl. The core
+model/stb_model.sv models the macro for the chip's simulations. Its ports are the macro's pins (vdd, vddd, vss
+and the four currents as `real`, clk, rst_n and valid as logic; pg, a test pin, is left out), and it instances
+the real stb_ctrl. The core
 current is a PTAT term plus a CTAT term in temperature, the loop's residual offset is the op-amp's offset
 plus the trim DAC (five bit weights and the search unit), the start-up has its threshold and the supply at
 which it starts the core, and the outputs follow a first-order settling. Its defaults are the typical
