@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {stb_core: current-mode reference from weak/moderate-inversion NMOS diodes (SpreadTrim Bias)
-I = dV/R1 + VGS(M4)/R2, dV = VGS(M4) - VGS(M5) at equal currents; the op-amp (outside) forces va = vb.
+I = dV/R1 + VGS(M4)/R2, dV = VGS(M4) - VGS(M5) at equal currents, M4 : M5 = 1 : 4; the op-amp (outside) forces va = vb.
 Ports, in order: vdd vss pg vcp va vb ipt} -40 -340 0 0 0.3 0.3 {}
 C {iopin.sym} -300 -220 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -300 -190 0 0 {name=p2 lab=vss}
@@ -58,19 +58,20 @@ W = L = 4u put VGS(M4) at 0.215 V (tt) and M5 at 65 mV (ff_hot), and no R1, R2 g
 less than ~200 ppm/C of box drift there. Smaller W/L (2u x 10u, 2u x 16u) pulls the
 corners' zero-TC points apart (110 to 130 ppm/C). VGS(M4) = 0.279 / 0.238 / 0.185 V
 at ss_cold / tt / ff_hot} -330 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 120 300 0 0 {name=R2a w=0.5u l=731.25u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 120 300 0 0 {name=R2a w=0.5u l=720u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 120 270 0 0 {name=l21 lab=va}
 C {lab_pin.sym} 120 330 0 0 {name=l22 lab=vss}
-T {R2a, R2b: 376 kohm rppd, 13 segments of 56.25u each; the CTAT term VGS/R2 (0.64 uA at tt).
-R1/R2 = 0.615 is the zero-TC balance, from a sweep of R1 with R2 set for 1 uA at tt:
-box drift 35 / 35 / 91 ppm/C at tt / ss_cold / ff_hot (drift bench, CI corners)} 140 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 300 0 0 {name=R2b w=0.5u l=731.25u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {R2a, R2b: 371 kohm rppd (720u); the CTAT term VGS/R2 (0.68 uA at 0 C, tt).
+With K = 4, R1/R2 = 0.443 balances the drift between the crossings ss_bcs and ff_wcs:
+box drift 55 / 39 / 131 ppm/C at tt / ss_cold / ff_hot, 205 and 221 at ss_bcs and ff_wcs
+(drift bench, schematic). 708.75u gives 112 at ff_hot but 243 at ff_wcs and a 0.9995 mV LSB at ff_hot} 140 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 520 300 0 0 {name=R2b w=0.5u l=720u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 270 0 0 {name=l23 lab=vb}
 C {lab_pin.sym} 520 330 0 0 {name=l24 lab=vss}
-C {sg13g2_pr/rppd.sym} 400 220 0 0 {name=R1 w=0.5u l=450u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 220 0 0 {name=R1 w=0.5u l=318.75u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 190 0 0 {name=l25 lab=vb}
 C {lab_pin.sym} 400 250 0 0 {name=l26 lab=n5}
-T {R1: 231 kohm rppd, 8 segments of 56.25u; carries dV = 82 mV, the PTAT term (0.36 uA at tt)} 420 200 0 0 0.2 0.2 {}
+T {R1: 164 kohm rppd (318.75u); carries dV = 51 mV at 0 C (tt), the PTAT term (0.31 uA at 0 C)} 420 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 420 0 0 {name=M5a l=6u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 390 0 0 {name=l27 lab=n5}
 C {lab_pin.sym} 280 420 0 0 {name=l28 lab=n5}
@@ -91,32 +92,11 @@ C {lab_pin.sym} 620 390 0 0 {name=l39 lab=n5}
 C {lab_pin.sym} 580 420 0 0 {name=l40 lab=n5}
 C {lab_pin.sym} 620 450 0 0 {name=l41 lab=vss}
 C {lab_pin.sym} 620 420 0 0 {name=l42 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 520 0 0 {name=M5e l=6u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 490 0 0 {name=l43 lab=n5}
-C {lab_pin.sym} 280 520 0 0 {name=l44 lab=n5}
-C {lab_pin.sym} 320 550 0 0 {name=l45 lab=vss}
-C {lab_pin.sym} 320 520 0 0 {name=l46 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 520 0 0 {name=M5f l=6u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 490 0 0 {name=l47 lab=n5}
-C {lab_pin.sym} 380 520 0 0 {name=l48 lab=n5}
-C {lab_pin.sym} 420 550 0 0 {name=l49 lab=vss}
-C {lab_pin.sym} 420 520 0 0 {name=l50 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 520 0 0 {name=M5g l=6u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 490 0 0 {name=l51 lab=n5}
-C {lab_pin.sym} 480 520 0 0 {name=l52 lab=n5}
-C {lab_pin.sym} 520 550 0 0 {name=l53 lab=vss}
-C {lab_pin.sym} 520 520 0 0 {name=l54 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 520 0 0 {name=M5h l=6u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 490 0 0 {name=l55 lab=n5}
-C {lab_pin.sym} 580 520 0 0 {name=l56 lab=n5}
-C {lab_pin.sym} 620 550 0 0 {name=l57 lab=vss}
-C {lab_pin.sym} 620 520 0 0 {name=l58 lab=vss}
-T {M5a..h: K = 8 units identical to M4, repeated (no m=) so that each draws its own
-mismatch and the layout can place them around M4 as a common centroid.
-Note that M5's VDS is its VGS: 206 / 156 / 85 mV at ss_cold / tt / ff_hot, only 2.75 Ut at ff_hot,
-where one unit carries 11.7% less than at VDS = VGS(M4) (5.7% at tt). The outputs then fall by 0.7%
-from 60 to 85 C at ff_hot (2.5% from 45 C at ff_wcs). Sizing cannot lift it: W/L = 1/8 still gives
-110 mV at ff_hot, and M4 then sits near strong inversion with the corners' drift further apart} 300 570 0 0 0.2 0.2 {}
+T {M5a..d: K = 4 units identical to M4, repeated (no m=) so that each draws its own mismatch.
+Note that M5's VDS is its VGS. With K = 8 it kept 2.4 Ut at ff_wcs and 85 C, where a unit carried
+13.8% less than at VDS = VGS(M4), and the outputs fell 3.2% over 0..85 C (389 ppm/C). Four units
+carry twice the current each: 3.3 Ut and 6.8% there (shares bench), 221 ppm/C. The layout still
+draws eight units around M4 (see doc/crossings.md)} 300 570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=MP l=6u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 270 0 0 {name=l59 lab=ipt}
 C {lab_pin.sym} 780 300 0 0 {name=l60 lab=va}

@@ -203,6 +203,18 @@ are not kept.
   than one finger of the same width in the PSP model, which LVS does not see because it merges parallel devices, so
   the layouts keep the schematics' fingers.
 
+## Crossings (doc/crossings.md)
+- **Drift 389 ppm/C at ff_wcs** (drift bench, crossings). Cause: with eight M5 units the core's lowest current
+  density left M5 2.4 Ut of VDS at 85 C, where a unit carries 13.8% less than at VDS = VGS(M4) (shares bench), and
+  VGS(M4) is lowest there, so the CTAT term falls fastest. Fix, on the schematic only: M4 : M5 = 1 : 4 with R1
+  318.75u and R2 720u (221 ppm/C at ff_wcs, every locked-corner row kept). The layout still draws eight units.
+- **Output current 1.24 and 0.80 uA at ss_bcs and ff_wcs** (powerup bench, crossings). Cause: the current goes as
+  the rppd sheet to the power -1.2 to -1.4 and as VGS(M4) through a CTAT share that the drift row fixes. A larger
+  PTAT share, rsil in R1 and a doubled M4 each traded it for 240 to 720 ppm/C of drift. Fix: none in this
+  revision; the absolute trim against an off-chip resistor.
+- The shares bench first read the temperature from a vector named temp, which a `dc temp` sweep does not make, and
+  stopped. Fix: the temperatures are built from the sweep's step.
+
 ## Real-number model
 - **A linear PTAT departure missed the drift at ff_hot** (model bench, first fit): the model gave 31.7 ppm/C where
   the transistors give 103 ppm/C, because M4's current bends down hot (M5's low VDS) and the fitted
