@@ -59,7 +59,7 @@ band (.noise from 10 kHz, below which the noise is slower than the search and th
 
 Each row's worst figure over tt, ss_cold and ff_hot, first with the reference core and the op-amp extracted from
 their layouts (Magic, C only; the configuration CI runs, `signoff run signoff/spreadtrim.toml` in `.ci/run` on a
-clean clone of bd13c67, 2026-12-25), then on the schematic (the same netlists before the two cells took their
+clean clone of bd13c67, 2026-12-25, and again of 0517bc4 with every figure the same), then on the schematic (the same netlists before the two cells took their
 layouts, a `signoff run` of the same day; the rows added since then were not run on the schematic). With the cells
 drawn, the core and startup benches read MP's and M4's currents on replicas at the macro's nodes. Mismatch rows ran
 30 fixed-seed samples a corner; mismatch draws follow the netlist's device order, so the samples of the two columns
@@ -156,6 +156,48 @@ The logic's flow (`make flow`, two cores, 181 s in the CI run) gives 233 cells w
 registers), no routing or antenna violation, and 0.378 ns (slow) and 0.129 ns (fast) of worst slack with a 5% derate,
 both on a hold check.
 
+## Release check
+
+`signoff run --release` on each configuration, in the project's checkout at 0517bc4 beside the locked limits (so that
+the lock check compares them), 2026-12-25. The notes that signoff prints under each check are left out here; the
+long N/A reasons are cut at 110 characters.
+
+```
+signoff 1.6c: spreadtrim (models, ihp-sg13g2); logs in build/signoff/spreadtrim
+N/A   liberty      no Liberty is given, and [[spec]] rows judge the model: an analog bias macro has no timi...
+N/A   reference    no Liberty is given, and [[spec]] rows judge the model: an analog bias macro has no timi...
+N/A   logic        no Liberty is given, and [[spec]] rows judge the model: an analog bias macro has no timi...
+N/A   arcs         no Liberty is given, and [[spec]] rows judge the model: an analog bias macro has no timi...
+N/A   rebuilt      no [[rebuilt]] view is listed
+PASS  lock         2 of 2 items passed, 0 s
+PASS  spec         35 of 35 items passed, 1295 s
+N/A   goals        no [[goal]] has a bound
+PASS  faults       3 of 3 items passed, 132 s
+SIGNOFF PASS spreadtrim: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+
+signoff 1.6c: spreadtrim_core (analog, ihp-sg13g2); logs in build/signoff/spreadtrim_core
+PASS  lock         2 of 2 items passed, 0 s
+N/A   lef          no block is handed over with a LEF
+N/A   rebuilt      no [[rebuilt]] view is listed
+PASS  lvs          2 of 2 items passed, 1 s
+PASS  pex          2 of 2 items passed, 1 s
+PASS  spec         2 of 2 items passed, 6 s
+PASS  drc          2 of 2 items passed, 6 s
+N/A   goals        no [[goal]] has a bound
+PASS  faults       1 of 1 items passed, 6 s
+figures: stb_opamp.area_um2=15919 stb_core.area_um2=8910.7
+SIGNOFF PASS spreadtrim_core: 6 passed; not applicable: lef, rebuilt, goals
+```
+
+Both end in SIGNOFF PASS, so no locked row is open. signoff/pending still lists four cases of our own, the
+crossings beside CI where a figure misses its row's limit (the DAC's LSB, the output current against the passives,
+drift at ff_wcs and the comparator's noise). signoff's release check does not judge rows under keys without a
+colon. Three design attempts are recorded for three of them in doc/crossings.md, none a mend. For drift at ff_wcs two
+attempts are recorded, and both mend it on the schematic (four M5 units in place of eight, R1 and R2 set again), but
+neither was taken: one misses drift_stretch at ff_hot, the other leaves the DAC's LSB 0.5 uV from dac_lsb at ff_hot,
+and either needs the core drawn again and the trim's mismatch samples re-run. That row is still open in our own
+terms.
+
 ## What the project needs
 
 - `signoff`, the machine's tested sign-off command: it runs the benches at the corners and judges every row.
@@ -185,9 +227,11 @@ both on a hold check.
 prints `signoff/pending`, and runs `make check`; it fails on SIGNOFF FAIL.
 
 Timings on this machine (8 cores): one run of the trim bench (one sample, the whole circuit with the logic, 57 us
-of transient) takes about 27 s of CPU (800 s for 30 samples). `.ci/run` on a clean clone with an empty HOME took
-1184 s (19.7 min): the measurement and rule tests, the layout, `signoff run signoff/spreadtrim.toml` (1113 s for
-its rows, the 90 trim runs most of it) and `signoff run signoff/spreadtrim_core.toml` (13 s), inside the 30 min aim.
+of transient) takes about 27 s of CPU (800 s for 30 samples). `.ci/run` on a clean clone of 0517bc4 with an empty
+HOME, nothing else running, took 1360 s (22.7 min): the measurement and rule tests, the layout, `signoff run
+signoff/spreadtrim.toml` (1150 s for its rows, the 90 trim runs most of it, and 128 s for its three faults) and
+`signoff run signoff/spreadtrim_core.toml` (13 s), inside the 30 min aim. An earlier clean-clone run of bd13c67,
+with other simulations sharing the machine, took 2378 s.
 
 ## Where things are
 

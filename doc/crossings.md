@@ -184,10 +184,10 @@ core can change: fewer M5 units carry more current each and keep more VDS. That 
 the schematic.
 
 The first attempt (M4 : M5 = 1 : 4, R1 and R2 set again) meets the row at every crossing and keeps every gating row at the
-locked corners, so no second or third attempt was made. With four units M5 keeps 3.3 Ut at ff_wcs and 85 C and loses
-6.8% (shares bench), and dV falls to about two thirds, so R1 shrinks with it. R2 at 720u balances ss_bcs against
-ff_wcs. A variant with R2 at 708.75u keeps drift_stretch (at most 120 ppm/C) at ff_hot, at the cost of the crossing
-margin and of the DAC's LSB at ff_hot.
+locked corners. With four units M5 keeps 3.3 Ut at ff_wcs and 85 C and loses 6.8% (shares bench), and dV falls to
+about two thirds, so R1 shrinks with it. R2 at 720u balances ss_bcs against ff_wcs. The second attempt, the same with
+R2 at 708.75u, also keeps drift_stretch (at most 120 ppm/C) at ff_hot, at the cost of the crossing margin and of the
+DAC's LSB at ff_hot (0.9995 mV against the 1.0 of dac_lsb). No third attempt was made.
 
 Drift (drift bench, tc_ppm, schematic; the locked corners with `--schematic`):
 
@@ -195,7 +195,7 @@ Drift (drift bench, tc_ppm, schematic; the locked corners with `--schematic`):
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | before | M4 : M5 = 1 : 8, R1 450u, R2 731.25u | 41 | 112 | 102 | 173 | **389** | 38 | 88 | 20 | 49 | 101 | |
 | 1 | M5e..h removed (1 : 4), R1 318.75u, R2 720u | 31 | 116 | 131 | 205 | 221 | 68 | 28 | 55 | 39 | 131 | mends; drift_stretch at ff_hot missed (131) |
-| 1, variant | as 1 with R2 708.75u | 46 | 98 | 111 | 186 | 243 | 50 | 14 | 37 | 57 | 112 | mends; dac_lsb 0.9995 mV at ff_hot |
+| 2 | as 1 with R2 708.75u | 46 | 98 | 111 | 186 | 243 | 50 | 14 | 37 | 57 | 112 | mends; dac_lsb 0.9995 mV at ff_hot |
 
 The other rows of attempt 1 (R2 720u), schematic, crossings first and the locked corners after them:
 

@@ -9,7 +9,7 @@ op-amp, open loop, as the comparator, while the mirror gate is held on a MIM cap
 start-up restarts the core whenever it stalls, and the trim logic keeps its code through such a stall.
 
 Unless a line says otherwise, every figure below comes from `signoff run signoff/spreadtrim.toml` of
-2026-12-25 in `.ci/run` on a clean clone of bd13c67 (CI), with the reference core and the op-amp simulated from their extracted
+2026-12-25 in `.ci/run` on clean clones of bd13c67 and 0517bc4 (CI, the same figures in both), with the reference core and the op-amp simulated from their extracted
 layouts (Magic, C only) and the other four analog blocks from their schematics. "Schematic" figures come
 from the `signoff run` of 2026-12-25 made before the two cells were drawn. Typical is tt (1.2 V, 27 C);
 the extremes are ss_cold (ss, 1.08 V, 0 C, worst-case passives) and ff_hot (ff, 1.32 V, 85 C, best-case

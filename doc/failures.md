@@ -87,7 +87,7 @@ project's own benches and measurements, found by their tests (tests/meas/run.sh)
   side moved the op-amp's offset at the DAC's zero to 1.0 to 1.8 mV and gained little noise, because the load's
   share refers through RS. Fix: none kept. RSP, RSN in parallel with RS and twice the unit current mended the
   noise (0.081 mV at ss_hot) but left a 0.45 mV systematic offset, and one trim sample at ss_cold ended at
-  0.585 mV (trim_silent 0.51); the second stage's balance has to follow the pair current (doc/crossings.md).
+  0.585 mV (trim_silent 0.51); the second stage's balance has to follow the pair current (doc/crossings.md, two attempts).
 
 ## Hold, logic and the trim's accuracy (stb_hold, stb_ctrl)
 - **One trim sample of 30 at ff_hot ended at 0.662 mV** (untrimmed -2.88 mV; code 19 where 18 was right;
@@ -217,7 +217,7 @@ are not kept.
   density left M5 2.4 Ut of VDS at 85 C, where a unit carries 13.8% less than at VDS = VGS(M4) (shares bench), and
   VGS(M4) is lowest there, so the CTAT term falls fastest. A mend found on the schematic: M4 : M5 = 1 : 4 with R1
   318.75u and R2 720u (221 ppm/C at ff_wcs, every gating row at the locked corners kept). Not taken: it misses the
-  stretch drift row at ff_hot (131 ppm/C) and would need the core drawn again and the trim re-run (doc/crossings.md).
+  stretch drift row at ff_hot (131 ppm/C) and would need the core drawn again and the trim re-run (doc/crossings.md, two attempts).
 - **Output current 1.24 and 0.80 uA at ss_bcs and ff_wcs** (powerup bench, crossings). Cause: the current goes as
   the rppd sheet to the power -1.2 to -1.4 and as VGS(M4) through a CTAT share that the drift row fixes. A larger
   PTAT share, rsil in R1 and a doubled M4 each traded it for 240 to 720 ppm/C of drift. Fix: none in this
