@@ -192,11 +192,10 @@ SIGNOFF PASS spreadtrim_core: 6 passed; not applicable: lef, rebuilt, goals
 Both end in SIGNOFF PASS, so no locked row is open. signoff/pending still lists four cases of our own, the
 crossings beside CI where a figure misses its row's limit (the DAC's LSB, the output current against the passives,
 drift at ff_wcs and the comparator's noise). signoff's release check does not judge rows under keys without a
-colon. Three design attempts are recorded for three of them in doc/crossings.md, none a mend. For drift at ff_wcs two
-attempts are recorded, and both mend it on the schematic (four M5 units in place of eight, R1 and R2 set again), but
-neither was taken: one misses drift_stretch at ff_hot, the other leaves the DAC's LSB 0.5 uV from dac_lsb at ff_hot,
-and either needs the core drawn again and the trim's mismatch samples re-run. That row is still open in our own
-terms.
+colon. Three design attempts are recorded for each of them in doc/crossings.md. For the DAC's LSB, the output current and
+the noise none is a mend. For drift at ff_wcs all three (four or six M5 units in place of eight, R1 and R2 set again)
+hold the crossings on the schematic, but each misses drift_stretch at ff_hot (131 and 138 ppm/C) or leaves the DAC's
+LSB 0.5 uV from dac_lsb, so none was taken.
 
 ## What the project needs
 

@@ -187,7 +187,9 @@ The first attempt (M4 : M5 = 1 : 4, R1 and R2 set again) meets the row at every 
 locked corners. With four units M5 keeps 3.3 Ut at ff_wcs and 85 C and loses 6.8% (shares bench), and dV falls to
 about two thirds, so R1 shrinks with it. R2 at 720u balances ss_bcs against ff_wcs. The second attempt, the same with
 R2 at 708.75u, also keeps drift_stretch (at most 120 ppm/C) at ff_hot, at the cost of the crossing margin and of the
-DAC's LSB at ff_hot (0.9995 mV against the 1.0 of dac_lsb). No third attempt was made.
+DAC's LSB at ff_hot (0.9995 mV against the 1.0 of dac_lsb). The third attempt took the middle way, six M5 units
+(M5g and M5h removed) with R1 set for the balance of ss_bcs against ff_wcs (400u, 375u and 360u first, then 387.5u)
+and R2 at 725u: it holds the crossings with 9 ppm/C to spare but gives 138 ppm/C at ff_hot.
 
 Drift (drift bench, tc_ppm, schematic; the locked corners with `--schematic`):
 
@@ -196,6 +198,7 @@ Drift (drift bench, tc_ppm, schematic; the locked corners with `--schematic`):
 | before | M4 : M5 = 1 : 8, R1 450u, R2 731.25u | 41 | 112 | 102 | 173 | **389** | 38 | 88 | 20 | 49 | 101 | |
 | 1 | M5e..h removed (1 : 4), R1 318.75u, R2 720u | 31 | 116 | 131 | 205 | 221 | 68 | 28 | 55 | 39 | 131 | mends; drift_stretch at ff_hot missed (131) |
 | 2 | as 1 with R2 708.75u | 46 | 98 | 111 | 186 | 243 | 50 | 14 | 37 | 57 | 112 | mends; dac_lsb 0.9995 mV at ff_hot |
+| 3 | M4 : M5 = 1 : 6 (M5g, M5h removed), R1 387.5u, R2 725u | 26 | 128 | 138 | 241 | 237 | 110 | 57 | 88 | 19 | 138 | mends by 9 ppm/C; drift_stretch at ff_hot missed (138) |
 
 The other rows of attempt 1 (R2 720u), schematic, crossings first and the locked corners after them:
 
@@ -227,9 +230,12 @@ column). What was not run: the trim and match mismatch rows and the extracted ne
 this schematic until it follows (a 1 + 4 cross, or four units and four dummies in the 3 x 3 array, with R1 at 318.75u
 and R2a, R2b at 720u).
 
-We did not take the mend into the design. It trades a crossing beside CI for the stretch row drift_stretch at a
-locked corner (131 ppm/C at ff_hot against 120), it slows the recovery at ss_cold by 5 us, and it brings the DAC's
-LSB at ff_hot to 0.993 mV, 7 uV from dac_lsb. Taking it would also mean drawing the core again (the 1 + 4 array and
+The three attempts show the trade in this core: every setting that brings the worst crossing under 250 ppm/C
+raises ff_hot over the 120 ppm/C of drift_stretch (131 and 138) or leaves the DAC's LSB 0.5 uV from dac_lsb at
+ff_hot. The rows of attempts 2 and 3 other than drift were not run (attempt 3's come from the drift bench alone,
+run on a copy of the project). We did not take any of them into the design. The first trades a crossing beside CI
+for the stretch row drift_stretch at a locked corner (131 ppm/C at ff_hot against 120), it slows the recovery at
+ss_cold by 5 us, and it brings the DAC's LSB at ff_hot to 0.993 mV, 7 uV from dac_lsb. Taking it would also mean drawing the core again (the 1 + 4 array and
 new resistor segments, since R1 and R2 at 318.75u and 720u share no whole 56.25 um segment), extracting it, and
 running the trim's 90 mismatch samples again against trim_silent, which keeps only 6 uV on the present core. The
 schematic in the project stays at 1 : 8, and crossing_drift stays listed with this record.

@@ -217,7 +217,8 @@ are not kept.
   density left M5 2.4 Ut of VDS at 85 C, where a unit carries 13.8% less than at VDS = VGS(M4) (shares bench), and
   VGS(M4) is lowest there, so the CTAT term falls fastest. A mend found on the schematic: M4 : M5 = 1 : 4 with R1
   318.75u and R2 720u (221 ppm/C at ff_wcs, every gating row at the locked corners kept). Not taken: it misses the
-  stretch drift row at ff_hot (131 ppm/C) and would need the core drawn again and the trim re-run (doc/crossings.md, two attempts).
+  stretch drift row at ff_hot (131 ppm/C; six units, 138) and would need the core drawn again and the trim re-run
+  (doc/crossings.md, three attempts).
 - **Output current 1.24 and 0.80 uA at ss_bcs and ff_wcs** (powerup bench, crossings). Cause: the current goes as
   the rppd sheet to the power -1.2 to -1.4 and as VGS(M4) through a CTAT share that the drift row fixes. A larger
   PTAT share, rsil in R1 and a doubled M4 each traded it for 240 to 720 ppm/C of drift. Fix: none in this
