@@ -15,9 +15,9 @@ fi
 
 # compile from source
 iverilog -g2012 -o "$work/logic.vvp" "$root/rtl/stb_ctrl.sv" "$root/model/stb_model.sv" \
-  "$root/tb/stb_logic_bench.sv" > "$work/logic_compile.log" 2>&1 ||
+  "$root/tb/stb_clock.sv" "$root/tb/stb_logic_bench.sv" > "$work/logic_compile.log" 2>&1 ||
   { cat "$work/logic_compile.log" >&2; echo "logic: the model bench does not compile" >&2; exit 1; }
-iverilog -g2012 -o "$work/reset.vvp" "$root/rtl/stb_ctrl.sv" "$root/tb/stb_ctrl_reset.sv" \
+iverilog -g2012 -o "$work/reset.vvp" "$root/rtl/stb_ctrl.sv" "$root/tb/stb_clock.sv" "$root/tb/stb_ctrl_reset.sv" \
   > "$work/reset_compile.log" 2>&1 ||
   { cat "$work/reset_compile.log" >&2; echo "logic: the reset test does not compile" >&2; exit 1; }
 

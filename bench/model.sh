@@ -10,17 +10,10 @@ for t in ngspice iverilog vvp python3; do
   command -v $t >/dev/null || { echo "model: missing tool: $t" >&2; exit 1; }
 done
 [ -f "$root/build/rtl/stb_ctrl.vvp" ] || { echo "model: build/rtl/stb_ctrl.vvp is missing (make)" >&2; exit 1; }
-pdk=${PDK_ROOT:-/opt/pdk}/ihp-sg13g2
 cd "$SIGNOFF_DIR"
 export ROOT=$root
 
-cat > .spiceinit <<EOT
-set num_threads=1
-osdi '$pdk/libs.tech/ngspice/osdi/psp103.osdi'
-osdi '$pdk/libs.tech/ngspice/osdi/psp103_nqs.osdi'
-osdi '$pdk/libs.tech/ngspice/osdi/r3_cmc.osdi'
-osdi '$pdk/libs.tech/ngspice/osdi/mosvar.osdi'
-EOT
+bash "$root/bench/spiceinit.sh" .
 
 # deck NAME BENCH [EXTRA]: the corner's header and cells, the bench deck, and extra control lines
 deck() {
@@ -56,7 +49,8 @@ thr=$(awk '/^thr_pct = / { v = $3 } END { print v }' startup.log)
 [ -n "$thr" ] || { echo "model: the startup run printed no thr_pct" >&2; exit 1; }
 python3 "$root/bench/model_fit.py" . "$SIGNOFF_VDD" "$SIGNOFF_VDDD" "$SIGNOFF_TEMP" "$thr"
 
-iverilog -g2012 -I . -o model.vvp "$root/rtl/stb_ctrl.sv" "$root/model/stb_model.sv" "$root/tb/stb_model_powerup.sv"
+iverilog -g2012 -I . -o model.vvp "$root/rtl/stb_ctrl.sv" "$root/model/stb_model.sv" "$root/tb/stb_clock.sv" \
+  "$root/tb/stb_model_powerup.sv"
 vvp -n model.vvp +vdd="$SIGNOFF_VDD" +vddd="$SIGNOFF_VDDD" +temp="$SIGNOFF_TEMP" > model.log 2>&1 ||
   { cat model.log >&2; echo "model: the model run failed" >&2; exit 1; }
 grep '^model_' model.log

@@ -3,7 +3,7 @@
 module stb_ctrl_reset;
     localparam int RUN_CYCLES = 600;
 
-    logic clk = 1'b0, rst_n = 1'b1, comp = 1'bx, core_ok = 1'bx;
+    logic clk, rst_n = 1'b1, comp = 1'bx, core_ok = 1'bx;
     logic hold, trim, eq, srch, valid;
     logic [4:0] code;
 
@@ -15,14 +15,7 @@ module stb_ctrl_reset;
     integer seed, samples = 0, unknown = 0, valid_rises = 0;
     bit armed = 0;
 
-    initial begin
-        #500;
-        forever begin
-            clk = 1'b1;
-            #500 clk = 1'b0;
-            #500;
-        end
-    end
+    stb_clock u_clock (.clk(clk));
 
     // $isunknown of a concatenation reads 1 in Icarus 13 even with every bit known, so a vector is checked
     task automatic sample(input string when);

@@ -24,7 +24,7 @@ module stb_logic_bench;
     localparam int N_LABELS = 22;
 
     real vdd = 0.0, vddd = 0.0;
-    logic clk = 1'b0, rst_n = 1'b0;
+    logic clk, rst_n = 1'b0;
     real iout0, iout1, iout2, iout3;
     logic valid;
 
@@ -42,14 +42,7 @@ module stb_logic_bench;
 
     // The model's steps fall on multiples of 10 ns and the clock's edges 3 ns past them. Every change the
     // bench makes lands 4 or 7 ns past, so no input changes in the same time step as a clock edge.
-    initial begin
-        #503;
-        forever begin
-            clk = 1'b1;
-            #500 clk = 1'b0;
-            #500;
-        end
-    end
+    stb_clock #(.FIRST(503.0)) u_clock (.clk(clk));
 
     // ---- monitor ----
     // The stall rules are judged on core_ok as the logic reads it, two edges late through its synchroniser.

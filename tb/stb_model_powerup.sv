@@ -5,7 +5,7 @@
 module stb_model_powerup;
     real vdd_c, vddd_c, temp_c;
     real vdd = 0.0, vddd = 0.0;
-    logic clk = 1'b0, rst_n = 1'b0;
+    logic clk, rst_n = 1'b0;
     real iout0, iout1, iout2, iout3;
     logic valid;
 
@@ -24,14 +24,7 @@ module stb_model_powerup;
     integer n, k;
 
     // 1 MHz, first rising edge at 0.5 us as in the transistor bench
-    initial begin
-        #500;
-        forever begin
-            clk = 1'b1;
-            #500 clk = 1'b0;
-            #500;
-        end
-    end
+    stb_clock u_clock (.clk(clk));
 
     // both supplies ramp together from T0
     initial begin

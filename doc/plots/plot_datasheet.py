@@ -90,6 +90,18 @@ def read_all(specs):
     return data
 
 
+def finish(fig, ax, xlabel, ylabel, title, path, fontsize=8, ncol=1):
+    ax.set_xlabel(xlabel)
+    ax.set_ylabel(ylabel)
+    ax.grid(alpha=0.3)
+    ax.legend(fontsize=fontsize, ncol=ncol)
+    ax.set_title(title, fontsize=9)
+    fig.tight_layout()
+    fig.savefig(path)
+    import matplotlib.pyplot as plt
+    plt.close(fig)
+
+
 def plot_all(data, out):
     # matplotlib only after every file has been read, so that the reader's tests run without it
     import matplotlib
@@ -103,28 +115,16 @@ def plot_all(data, out):
         temp, ua = data["drift"][corner]
         ppm = (max(ua) - min(ua)) / (sum(ua) / len(ua)) / 85 * 1e6
         ax.plot(temp, ua, marker=".", color=colours[corner], label=f"{corner} ({ppm:.0f} ppm/C)")
-    ax.set_xlabel("temperature (C)")
-    ax.set_ylabel("iout0 (uA)")
-    ax.grid(alpha=0.3)
-    ax.legend(fontsize=8)
-    ax.set_title("Output current over temperature, code held (bench drift)", fontsize=9)
-    fig.tight_layout()
-    fig.savefig(os.path.join(out, "iout_temp.png"))
-    plt.close(fig)
+    finish(fig, ax, "temperature (C)", "iout0 (uA)", "Output current over temperature, code held (bench drift)",
+           os.path.join(out, "iout_temp.png"))
 
     fig, ax = plt.subplots(figsize=(6, 4), dpi=100)
     for corner in CORNERS:
         codes, off, on = data["dac"][corner]
         ax.plot(codes, off, drawstyle="steps-mid", color=colours[corner], label=f"{corner}, srch 0")
         ax.plot(codes, on, drawstyle="steps-mid", color=colours[corner], linestyle="--", label=f"{corner}, srch 1")
-    ax.set_xlabel("code")
-    ax.set_ylabel("V(inp) - V(inn) (mV)")
-    ax.grid(alpha=0.3)
-    ax.legend(fontsize=7, ncol=2)
-    ax.set_title("Trim DAC, input-referred transfer (bench dac)", fontsize=9)
-    fig.tight_layout()
-    fig.savefig(os.path.join(out, "dac_steps.png"))
-    plt.close(fig)
+    finish(fig, ax, "code", "V(inp) - V(inn) (mV)", "Trim DAC, input-referred transfer (bench dac)",
+           os.path.join(out, "dac_steps.png"), fontsize=7, ncol=2)
 
     fig, ax = plt.subplots(figsize=(6, 4), dpi=100)
     low, high = 0.95, 1.05
@@ -133,14 +133,8 @@ def plot_all(data, out):
         low, high = min(low, min(ua)), max(high, max(ua))
         ax.plot(volts, ua, color=colours[corner], label=corner)
     ax.set_ylim(low, high)
-    ax.set_xlabel("V(iout0) (V)")
-    ax.set_ylabel("iout0 (uA)")
-    ax.grid(alpha=0.3)
-    ax.legend(fontsize=8)
-    ax.set_title("Output compliance at vdd = 1.08 V, DAC at its zero (bench compliance)", fontsize=9)
-    fig.tight_layout()
-    fig.savefig(os.path.join(out, "compliance.png"))
-    plt.close(fig)
+    finish(fig, ax, "V(iout0) (V)", "iout0 (uA)",
+           "Output compliance at vdd = 1.08 V, DAC at its zero (bench compliance)", os.path.join(out, "compliance.png"))
 
 
 def main():

@@ -15,13 +15,7 @@ pdk=${PDK_ROOT:-/opt/pdk}/ihp-sg13g2
 models=$pdk/libs.tech/ngspice/models
 work=$(mktemp -d)
 trap 'rm -rf "$work"' EXIT
-cat > "$work/.spiceinit" <<EOT
-set num_threads=1
-osdi '$pdk/libs.tech/ngspice/osdi/psp103.osdi'
-osdi '$pdk/libs.tech/ngspice/osdi/psp103_nqs.osdi'
-osdi '$pdk/libs.tech/ngspice/osdi/r3_cmc.osdi'
-osdi '$pdk/libs.tech/ngspice/osdi/mosvar.osdi'
-EOT
+bash "$root/bench/spiceinit.sh" "$work" || { echo "FAIL: no .spiceinit" >&2; exit 1; }
 
 fails=0; runs=0
 declare -A out_of

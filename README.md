@@ -242,7 +242,8 @@ with other simulations sharing the machine, took 2378 s.
 - `model/stb_model.sv` the real-number model; `bench/model.sh` its command bench (block runs in
   `bench/model_fit.sp`, the fit in `bench/model_fit.py`, the model's power-up in `tb/stb_model_powerup.sv`)
 - `tb/stb_logic_bench.sv` the logic's self-checking testbench around the model, `tb/stb_ctrl_reset.sv` its reset
-  test, `bench/logic.sh` the command bench that builds and runs both
+  test, `bench/logic.sh` the command bench that builds and runs both; `tb/stb_clock.sv` the benches' 1 MHz clock;
+  `bench/spiceinit.sh` the .spiceinit of run folders made outside signoff (the model bench, the measurement tests)
 - `flow/` the logic's OpenROAD flow: `run.sh` (the flow bench), the ORFS `config.mk`, `stb_ctrl.sdc`, and
   `final.tcl`, which times the routed block at one Liberty corner
 - `bench/*.sp` the benches (plain ngspice decks; `bench/dut.inc` holds the macro's instance and loads),

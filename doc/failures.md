@@ -237,3 +237,13 @@ are not kept.
   (M4's current where the start-up lets go, at the corner's supply).
 - **A straight line of current against the loop's residual left 1.8% of error at the DAC's ends** (tt). Fix: a
   quadratic term (0.4% left over the 32 codes).
+- **The model's comparator did not see a run-time change of vos_mm** (logic bench, found when five ramp cases
+  ended on wrong codes): a continuous assignment whose function reads a module variable is evaluated again only
+  when its arguments change, in Icarus 13. Fix: comp from an always block that lists trim, code, srch and vos_mm.
+- **The first collapse in the fit deck did nothing** (model bench at tt, "no rise of the core"): its PMOS was tied
+  to the hierarchical name xdut.pg, which the instance line takes as a new top-level node. Fix: pg, the macro's
+  own pin, as the collapse bench has it.
+- **After a collapse the model restarted at once**, and valid did not even fall within a 2 us stall (model bench at
+  ff_hot) where the transistors keep core_ok low until the start-up's kick. Fix: a kick delay and a restart time
+  constant, both fitted from a forced collapse in the block runs (valid again 18.3 to 18.5 us, against 18.3 to
+  19.5 us in the collapse bench).
