@@ -4,7 +4,8 @@ Design review
 Every finding of the reviews of SpreadTrim Bias, with its failing case, its severity, the fix (or the reason there
 is none) and the test or run that covers it. The reviews were: the plan's review (R1 to R8), a second review of the
 first plan's trim (cases 1 to 4), the review of the first cut (F1 to F7), and the review of the changed plan for the
-second round (C1 to C10), which a reviewer made from the specification and that plan alone.
+second round (C1 to C10), which a reviewer made from the specification and that plan alone, and the reviews of the
+signed-off macro (L1 on).
 
 Rows are in signoff/spreadtrim.toml unless named otherwise. "CI" is ``signoff run signoff/spreadtrim.toml`` (and
 ``signoff/spreadtrim_core.toml``), the run that ``make check`` makes; "side" is ``signoff sim`` of
@@ -199,3 +200,19 @@ Review of the changed plan
      - minor
      - Noted
      - powerup bench (CI)
+
+Reviews of the signed-off macro
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 37 25
+
+   * - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run
+   * - L1. Datasheet power-up at ss_hot: the search began before the DAC's bias loop settled; 0.720 mV
+     - blocking
+     - CD split 4:1 between vdd and vss: worst of 40 samples 0.487 mV
+     - row trim_powerup_ss_hot (CI)

@@ -30,8 +30,10 @@ module stb_ctrl (
     output logic       valid      // bias outputs valid
 );
     localparam logic [4:0] CODE_ZERO = 5'd16;  // the DAC's zero with srch = 1
-    localparam int WAIT_CYCLES   = 4;          // core_ok high this long before the hold (the loop settles to ~0.1%,
-                                               // so that the held pg gives the DAC its final current)
+    localparam int WAIT_CYCLES   = 4;          // core_ok high this long before the hold, whose pg sets the DAC's
+                                               // current in the search: on the datasheet's power-up the outputs
+                                               // are then within 1.3% of settled, the DAC's bias pu within 12 mV
+                                               // (trim_powerup bench, nominal, a side run)
     localparam int SETTLE_CYCLES = 2;          // core_ok high this long after closing before valid
     localparam int RESETTLE_CYCLES = 16;       // the same after a stall in VALID: the core restarts from zero
                                                // and its outputs take up to 16 us to come within 1%

@@ -96,14 +96,21 @@ for i in range(NREP):
     mos("p", f"MRS{i + 1}", x0 + 300 + 250 * i, y0 - 100, "d", "vss", f"r{i + 1}", "vdd", "0.5u", "0.13u")
 text(x0 + 340, y0 - 260, f"MR1..MR{NREP}: replica units (same W, L as the units), each\\n"
      "under an always-on switch like the units' own")
-lines.append(f"C {{sg13g2_pr/cap_cmim.sym}} {x0 + 1500} {y0 - 150} 0 0 {{name=CD model=cap_cmim w=36u l=36u m=1 spiceprefix=X}}")
+lines.append(f"C {{sg13g2_pr/cap_cmim.sym}} {x0 + 1500} {y0 - 150} 0 0 {{name=CD model=cap_cmim w=32.2u l=32.2u m=1 spiceprefix=X}}")
 lab(x0 + 1500, y0 - 180, "vdd")
 lab(x0 + 1500, y0 - 120, "d")
-text(x0 + 1540, y0 - 170, "CD: 2 pF cap_cmim on d, the replica loop's dominant pole, well below pu's.\\n"
+lines.append(f"C {{sg13g2_pr/cap_cmim.sym}} {x0 + 1500} {y0 - 20} 0 0 {{name=CD2 model=cap_cmim w=16.1u l=16.1u m=1 spiceprefix=X}}")
+lab(x0 + 1500, y0 - 50, "d")
+lab(x0 + 1500, y0 + 10, "vss")
+text(x0 + 1540, y0 - 170, "CD + CD2: 2 pF of cap_cmim on d, the replica loop's dominant pole, well below pu's.\\n"
      "0.15 and 0.5 pF gave a relaxation oscillation of pu (3 to 7 us period) in the whole\\n"
      "circuit: doc/failures.md. With 2 pF the loop's margin is 70 deg at tt (loop broken at MF's gate,\\n"
      "a side run; 0.9 pF gave 38 deg) and a 1 nA step at d overshoots by 0 at every corner (dacloop bench,\\n"
-     "CI run). The loop settles ~6 us after the core starts (powerup bench, tt)")
+     "CI run). Split 4:1 between vdd (CD, 1.6 pF) and vss (CD2, 0.4 pF), so that the supply ramp leaves d\\n"
+     "near where the loop settles it: all on vdd, the ramp dragged d to vdd and the loop was still slewing\\n"
+     "back when the search began (doc/failures.md); all on vss, pu fell to 0.13 V in the ramp. On the\\n"
+     "datasheet's power-up pu is within 12 mV of its settled value at the hold and within 2.6 mV by the\\n"
+     "first decision (trim_powerup bench, nominal, tt, ss_cold, ff_hot and ss_hot, a side run)")
 
 # ---- units ----
 groups = [(4, 16), (3, 8), (2, 4), (1, 2), (0, 1)]

@@ -190,6 +190,14 @@ expect trim meas_tran_b fake_tran offset_untrimmed_mv 3.4 0.002
 expect trim meas_tran_b fake_tran offset_mv 0.1 0.002
 expect trim meas_tran_b fake_tran code 12 0
 mustfail trim meas_tran_dead fake_tran offset_mv
+# trim_powerup: rst_n rises as vdd crosses 1.08 V (10.0 us at tt), the first clock edge 0.95 us later; valid 26
+# edges after it (as in powerup), so 25.95 us; the trimmed offset (magnitude) in VALID
+expect trim_powerup meas_tran_a fake_tran t_valid_us 25.95 0.05
+expect trim_powerup meas_tran_a fake_tran offset_mv 0.15 0.002
+expect trim_powerup meas_tran_a fake_tran code 18 0
+expect trim_powerup meas_tran_b fake_tran offset_mv 0.1 0.002
+expect trim_powerup meas_tran_b fake_tran code 12 0
+mustfail trim_powerup meas_tran_dead fake_tran offset_mv
 # collapse: recovery of the slowest output from the release of pg
 expect collapse meas_tran_a fake_tran t_recover_us 11.65 0.05
 expect collapse meas_tran_b fake_tran t_recover_us 13.21 0.05

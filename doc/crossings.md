@@ -53,6 +53,22 @@ macro reaches VALID at 25.3 to 25.5 us, the loop keeps 68 deg of margin and 87 d
 
 These runs were made on the schematic before the core was drawn.
 
+## Trim on the datasheet's power-up
+
+The trim_powerup bench powers the macro up as the datasheet gives it (both supplies on one 10 us ramp, rst_n released
+as vdd crosses 1.08 V, the first clock edge 0.95 us later) with mismatch, and reads the offset after trim in VALID.
+At the six other crossings it ran with 20 samples on the schematic (`signoff sim bench/side/crossings.toml
+trim_powerup --corner C --samples 20`, 2026-12-26); ss_hot is the row trim_powerup_ss_hot (40 samples, core and
+op-amp extracted, in CI), whose figure here is from the same run made while designing:
+
+| | ss_hot | ff_cold | ff_hot_low | ss_bcs | ff_wcs | sf | fs |
+|---|---|---|---|---|---|---|---|
+| offset_mv, worst sample | 0.487 | 0.427 | 0.467 | 0.450 | 0.448 | 0.449 | 0.442 |
+| t_valid_us | 25.96 | 25.96 | 25.96 | 25.96 | 25.96 | 25.96 | 25.96 |
+
+Every sample is within trim_silent's 0.51 mV. Before the DAC's CD was split between vdd and vss, 3 of the 40
+samples at ss_hot ended over 0.6 mV (doc/failures.md).
+
 ## Attempts on the DAC's LSB
 
 The step is 2 RS Iu. Iu is a copy of the current into MND (the core's unit current through MRA plus the PTAT copy

@@ -102,6 +102,21 @@ project's own benches and measurements, found by their tests (tests/meas/run.sh)
 - **After a collapse in VALID, valid came back 7.5 us after the release while the outputs were within 1% only
   at 13.5 us** (collapse bench, tt): 5 SETTLE cycles suit the end of the search, not a core restarting from
   zero. Fix: 16 SETTLE cycles after a stall in VALID (valid again at 18.5 us, tt).
+- **On the datasheet's power-up the trim at ss_hot ended over 0.6 mV in 3 samples of 40** (0.720, 0.643 and
+  0.602 mV, each on code 16 where 15 was right; trim_powerup bench, ss, 1.08 V, 85 C, wcs passives, core and
+  op-amp extracted, a run while designing). The trim bench released rst_n at 25 us, long after the supply, and no
+  trim ran at the crossings, so neither saw it. Cause: CD, all of it from d to vdd, dragged d up with the supply
+  ramp; the DAC's bias loop slewed back at about 41 mV/us and was still moving when the search began (at ss_hot
+  pu 0.10 V off at the hold, 48 mV of drift within the first trial), and the comparator's trip follows pu by 6 to
+  7 uV per mV through the DAC's current into the pair's sources. With d held at its final value until 12 us the
+  worst sample ended on code 15 (0.317 mV). Tried on copies and dropped: twice the loop gain (8 replicas, MNM of 4
+  fingers) overshot 17% in the dacloop bench (dac_bias_step 13%); with 0.3 Mohm in series with CD for a zero, pu
+  went into a relaxation oscillation in trim mode; CD all to vss let pu fall to 0.13 V in the ramp. Fix: CD
+  split 4:1 between vdd and vss, the same 2 pF and the same loop, so that the ramp leaves d near its settled
+  value: pu within 12 mV at the hold and 2.6 mV by the first decision; worst of the 40 samples 0.487 mV, the
+  worst sample above on code 15 at 0.299 mV. The same tail had reached the trim bench's release at 25 us: its tt
+  sample 13 read an untrimmed offset 51 uV off its settled value and ended on code 15 at 0.504 mV, now code 16
+  at 0.398 mV.
 
 ## Benches and measurements (found by tests/meas/run.sh on behavioural stand-ins)
 - **Each clock edge was two posedges in the logic**: the adc_bridge had an unknown band (0.3 to 0.7 vddd),
