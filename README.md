@@ -59,39 +59,41 @@ band (.noise from 10 kHz, below which the noise is slower than the search and th
 
 Each row's worst figure over tt, ss_cold and ff_hot, first with the reference core and the op-amp extracted from
 their layouts (Magic, C only; the configuration CI runs, `signoff run signoff/spreadtrim.toml` in `.ci/run` on a
-clean clone of bd13c67, 2026-12-25, and again of 0517bc4 with every figure the same), then on the schematic (the same netlists before the two cells took their
-layouts, a `signoff run` of the same day; the rows added since then were not run on the schematic). With the cells
-drawn, the core and startup benches read MP's and M4's currents on replicas at the macro's nodes. Mismatch rows ran
-30 fixed-seed samples a corner; mismatch draws follow the netlist's device order, so the samples of the two columns
-are not the same draws. The model and logic rows come from the model and from Icarus, as their names say.
+clean clone of 47928be, 2026-12-26), then on the schematic (`signoff run` of a copy of the same configuration
+without its two [[cell]] layouts, the same day: every row passed; its verdict was FAIL only for the planted fault
+in the drawn core, r2b_segments_of_r1, which a schematic run cannot show). trim_powerup_ss_hot is at the ss_hot
+crossing, not at the three corners. With the cells drawn, the core and startup benches read MP's and M4's currents
+on replicas at the macro's nodes. Mismatch rows ran 30 fixed-seed samples a corner (40 for trim_powerup_ss_hot);
+mismatch draws follow the netlist's device order, so the samples of the two columns are not the same draws. The
+model and logic rows come from the model and from Icarus, as their names say.
 
 | Row | Limit | Extracted (worst, corner) | Schematic (worst, corner) |
 |---|---|---|---|
 | iout_typ | 0.98 to 1.02 uA at tt | 0.988 uA | 0.992 uA |
 | iout_corners | 0.8 to 1.2 uA | 0.968 to 1.029 uA | 0.971 to 1.034 uA |
 | valid_time | at most 30 us | 25.50 us (ss_cold; 25.32 at ff_hot) | 25.50 us |
-| settle_time | at most 30 us | 23.65 us (ss_cold) | 23.60 us (ss_cold) |
-| recovery_time | at most 30 us | 16.50 us (ss_cold) | 16.45 us (ss_cold) |
+| settle_time | at most 30 us | 23.50 us (tt) | 23.32 us (ff_hot) |
+| recovery_time | at most 30 us | 16.50 us (ss_cold) | 16.48 us (ss_cold) |
 | supply_current | at most 12 uA at tt | 9.56 uA | 9.60 uA |
-| offset_after_trim | at most 0.6 mV, every sample | 0.504 mV (tt sample 13) | 0.480 mV (ss_cold sample 17) |
-| offset_before_trim (stretch, reported) | none | -1.27 to +0.98 mV at tt (sigma 0.55 mV) | sigma 0.51 to 0.55 mV |
+| offset_after_trim | at most 0.6 mV, every sample | 0.448 mV (ff_hot sample 12) | 0.475 mV (ss_cold sample 17) |
+| offset_before_trim (stretch, reported) | none | -1.28 to +0.98 mV at tt (sigma 0.52 mV) | -1.37 to +0.91 mV at tt (sigma 0.54 mV) |
 | dac_lsb | at most 1 mV | 0.985 mV (ss_cold) | 0.985 mV (ss_cold) |
 | dac_range | at least 15 mV | 15.09 mV (ff_hot) | 15.11 mV (ff_hot) |
 | drift | at most 250 ppm/C | 102.9 ppm/C (ff_hot) | 100.8 ppm/C (ff_hot) |
 | drift_stretch (stretch) | at most 120 ppm/C | 102.9 ppm/C: met | 100.8 ppm/C: met |
 | line | at most 2 % | 0.066 % (ff_hot) | 0.066 % (ff_hot) |
 | compliance | at most 1 % at 1.08 V | 0.082 % (ff_hot) | 0.083 % (ff_hot) |
-| phase_margin | at least 55 deg | 73.2 deg (ff_hot) | 73.5 deg (ff_hot) |
-| output_match (stretch) | at most 1 % | 0.59 % (tt sample 3): met | 0.57 % (tt sample 20): met |
-| model_agreement (model against transistors) | at most 2 % | 0.081 % (ff_hot; 0.005 tt, 0.058 ss_cold) | not run |
+| phase_margin | at least 55 deg | 73.2 deg (ff_hot) | 73.7 deg (ff_hot) |
+| output_match (stretch) | at most 1 % | 0.64 % (tt sample 25): met | 0.70 % (tt sample 9): met |
+| model_agreement (model against transistors) | at most 2 % | 0.081 % (ff_hot; 0.005 tt, 0.058 ss_cold) | 0.081 % (ff_hot) |
 | logic_bench (Icarus, around the model) | 0 failures | 0 of 305 cases | |
 | logic_reset (Icarus) | 0 unknown outputs | 0 of 1820 samples | |
 | flow_violations (OpenROAD) | 0 | 0 | |
 | flow_slack_slow, flow_slack_fast (5% derate) | at least 0 ns | 0.378 ns (slow), 0.129 ns (fast), both hold | |
-| model_drift (own, from the model) | at most 250 ppm/C | 107.2 ppm/C (ff_hot) | not run |
-| order_valid (own: vddd 20 us first; vdd dip) | at most 30 us | 25.50 us (ss_cold, vddd first) | not run |
-| order_settle (own) | at most 30 us | 23.65 us (ss_cold, vddd first) | not run |
-| order_code (own: code kept through a vdd dip) | 1 | 1 | not run |
+| model_drift (own, from the model) | at most 250 ppm/C | 107.2 ppm/C (ff_hot) | 105.1 ppm/C (ff_hot) |
+| order_valid (own: vddd 20 us first; vdd dip) | at most 30 us | 25.50 us (ss_cold, vddd first) | 25.50 us (ss_cold, vddd first) |
+| order_settle (own) | at most 30 us | 22.82 us (ff_hot, vddd first) | 22.76 us (ff_hot, vddd first) |
+| order_code (own: code kept through a vdd dip) | 1 | 1 | 1 |
 | ipt_ptat (own, R1) | 1.2 to 1.45 | 1.279 (ff_hot) to 1.341 | 1.279 to 1.341 |
 | srch_shift (own, R2, signed) | 0.45 to 0.55 LSB | 0.500 LSB | 0.500 LSB |
 | dac_step_min (own) | at least 0.968 mV | 0.973 mV (ff_hot) | 0.974 mV (ff_hot) |
@@ -99,24 +101,26 @@ are not the same draws. The model and logic rows come from the model and from Ic
 | vddd_static (own, R5) | at most 0.5 uA | 0.108 uA (ff_hot) | 0.108 uA (ff_hot) |
 | startup_threshold (own, R7) | at least 5 % | 13.2 % (ff_hot) | 13.1 % (ff_hot) |
 | dac_bias_step (own) | at most 13 % | 0 % | 0 % |
-| lag_peak (own: vddd 20 us late) | at most 10 % | 1.06 % (tt) | 1.06 % (tt) |
+| lag_peak (own: vddd 20 us late) | at most 10 % | 1.06 % (tt) | 1.05 % (tt) |
 | lag_valid (own) | at most 30 us | 25.50 us | 25.50 us |
-| iout_spread (own: mismatch, tt) | 0.95 to 1.05 uA | 0.973 to 1.015 uA | 0.978 to 1.017 uA |
-| trim_silent (own) | at most 0.51 mV, every sample | 0.504 mV (tt sample 13) | 0.480 mV (ss_cold sample 17) |
-| comparator_noise (own, .noise estimate) | at most 0.09 mV (three sigma) | 0.0897 mV (ff_hot) | 0.0885 mV (ff_hot) |
+| iout_spread (own: mismatch, tt) | 0.95 to 1.05 uA | 0.974 to 1.017 uA | 0.975 to 1.016 uA |
+| trim_silent (own) | at most 0.51 mV, every sample | 0.448 mV (ff_hot sample 12) | 0.475 mV (ss_cold sample 17) |
+| trim_powerup_ss_hot (own: datasheet power-up at ss, 1.08 V, 85 C, 40 samples) | at most 0.51 mV, every sample | 0.487 mV (sample 12) | 0.502 mV (sample 20) |
+| comparator_noise (own, .noise estimate) | at most 0.09 mV (three sigma) | 0.0897 mV (ff_hot) | 0.0882 mV (ff_hot) |
 | core_loop_pm (drawn core, spreadtrim_core.toml) | at least 55 deg | 73.2 deg (ff_hot) | |
 
 The drawn core passes the kit's DRC and matches its schematic in LVS (`signoff run signoff/spreadtrim_core.toml`,
 SIGNOFF PASS). stb_core is 85.8 x 103.8 um (8911 um2) with 566 fF of extracted wiring, stb_opamp 124.7 x 127.7 um
 (15919 um2) with 564 fF. Our own measurement of two kit rules (`make rules`) gives an LU.b margin of 18.1 um (core)
 and 15.5 um (op-amp), and 0.06 um of Metal1 space beside wide lines in both; there is no wide line on Metal2 to
-Metal5 within 2.24 um of another, and no TopMetal2. The two trim rows are the tightest: trim_silent keeps 6 uV and
-comparator_noise 0.3 uV on the extracted core, so that their sum, 0.590 mV at tt and at most 0.59 mV at every
-corner, is under the 0.6 mV of offset_after_trim.
+Metal5 within 2.24 um of another, and no TopMetal2. comparator_noise is the tightest row (0.3 uV left at ff_hot
+on the extracted core); trim_silent keeps 62 uV, and their sum, at most 0.538 mV (ff_hot), is under the 0.6 mV of
+offset_after_trim.
 
-Four planted faults are caught in the same runs: search_unit_wrong_side (row srch_shift), r2b_segments_of_r1 (R2b
-drawn with R1's eight segments, row model_drift at 340 ppm/C), stall_keeps_trial_code (row logic_bench) and, in the
-drawn core's configuration, m5_unit_on_va (LVS).
+Five planted faults are caught in the same runs: search_unit_wrong_side (row srch_shift), r2b_segments_of_r1 (R2b
+drawn with R1's eight segments, row model_drift at 340 ppm/C), stall_keeps_trial_code (row logic_bench),
+dac_cd2_on_vdd (all of the DAC's loop cap from d to vdd again, row trim_powerup_ss_hot) and, in the drawn core's
+configuration, m5_unit_on_va (LVS).
 
 Beside CI, doc/crossings.md records each block's shortest bench at seven crossings of process, supply, temperature
 and passives (schematic). Every block works there; the DAC's LSB, the output current against the passives, drift at
@@ -136,7 +140,7 @@ its other figures against the transistors' own benches were:
 |---|---|---|---|---|
 | valid after the supply reaches 1.08 V, model | 25.50 us | 25.50 us | 25.32 us | powerup: 25.50 / 25.50 / 25.32 us |
 | valid again after a 2 us collapse, model | 18.50 us | 18.50 us | 18.31 us | collapse: 18.50 / 19.50 / 18.32 us |
-| back within 1% after the collapse, model | 12.76 us | 15.81 us | 11.49 us | collapse: 12.82 / 16.50 / 11.69 us |
+| back within 1% after the collapse, model | 12.76 us | 15.79 us | 11.49 us | collapse: 12.82 / 16.50 / 11.69 us |
 | drift with the code held, model | 20.2 ppm/C | 45.0 ppm/C | 107.2 ppm/C | drift: 20.7 / 50.1 / 102.9 ppm/C |
 
 Beside CI the model bench also ran at the seven crossings (`signoff sim bench/side/crossings.toml model`,

@@ -66,8 +66,8 @@ op-amp extracted, in CI), whose figure here is from the same run made while desi
 | offset_mv, worst sample | 0.487 | 0.427 | 0.467 | 0.450 | 0.448 | 0.449 | 0.442 |
 | t_valid_us | 25.96 | 25.96 | 25.96 | 25.96 | 25.96 | 25.96 | 25.96 |
 
-Every sample is within trim_silent's 0.51 mV. Before the DAC's CD was split between vdd and vss, 3 of the 40
-samples at ss_hot ended over 0.6 mV (doc/failures.md).
+Every sample is within trim_silent's 0.51 mV. With all of the DAC's loop cap from d to vdd, as before it was split
+between vdd and vss, 4 of the same 40 samples at ss_hot end over 0.6 mV (doc/failures.md).
 
 ## Attempts on the DAC's LSB
 

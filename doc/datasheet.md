@@ -43,27 +43,28 @@ a clock up to 15% slow still meets 30 us.
 
 ## Electrical characteristics
 
-Worst figure over the three corners, extracted core and op-amp (CI) and schematic. Mismatch rows use 30
-fixed-seed samples per corner.
+Worst figure over the three corners, extracted core and op-amp (CI) and schematic (the README's results, from
+the runs it names). Mismatch rows use 30 fixed-seed samples per corner.
 
 | Parameter | Condition | Min | Typ (tt) | Max | Schematic | Unit |
 |---|---|---|---|---|---|---|
 | Output current, each output | trimmed, no mismatch | 0.968 (ss_cold) | 0.988 | 1.029 (ff_hot) | 0.971 to 1.034 | uA |
-| Output current, 30 mismatch samples | tt, after trim | 0.973 | | 1.015 | 0.978 to 1.017 | uA |
-| Spread of the four outputs | 30 samples, tt | | | 0.59 | 0.57 | % |
+| Output current, 30 mismatch samples | tt, after trim | 0.974 | | 1.017 | 0.975 to 1.016 | uA |
+| Spread of the four outputs | 30 samples, tt | | | 0.64 | 0.70 | % |
 | Drift, box method, 0 to 85 C | code held | | 20.7 | 102.9 (ff_hot) | 100.8 | ppm/C |
 | Line, 1.08 to 1.32 V | | | 0.022 | 0.066 (ff_hot) | 0.066 | % |
 | Compliance, 0.1 to 0.7 V | vdd = 1.08 V | | | 0.082 (ff_hot) | 0.083 | % |
 | Valid, from vdd reaching 1.08 V | 10 us ramp | 25.32 (ff_hot) | 25.50 | 25.50 | 25.50 | us |
-| Outputs within 1%, from vdd reaching 1.08 V | 10 us ramp | 23.32 | 23.50 | 23.65 (ss_cold) | 23.60 | us |
-| Outputs within 1% after a 2 us collapse | code held | 11.69 | 12.82 | 16.50 (ss_cold) | 16.45 | us |
+| Outputs within 1%, from vdd reaching 1.08 V | 10 us ramp | 22.52 (ss_cold) | 23.50 | 23.50 (tt) | 22.52 to 23.32 | us |
+| Outputs within 1% after a 2 us collapse | code held | 11.69 | 12.82 | 16.50 (ss_cold) | 16.48 | us |
 | Supply current from vdd, outputs excluded | valid | 8.35 (ss_cold) | 9.56 | 11.59 (ff_hot) | 9.60 at tt | uA |
 | Supply current from vddd | valid | | 0.012 | 0.108 (ff_hot) | 0.108 | uA |
-| Op-amp offset before trim | 30 samples a corner | -1.27 (tt) | sigma 0.51 | 0.98 (tt) | sigma 0.51 to 0.55 | mV |
-| Op-amp offset after trim | 90 samples | | | 0.504 | 0.480 | mV |
+| Op-amp offset before trim | 30 samples at tt | -1.28 | sigma 0.52 | 0.98 | -1.37 to 0.91, sigma 0.54 | mV |
+| Op-amp offset after trim | 90 samples | | | 0.448 | 0.475 | mV |
+| Op-amp offset after trim, rst_n released as vdd crosses 1.08 V | ss, 1.08 V, 85 C, wcs; 40 samples | | | 0.487 | 0.502 | mV |
 | Trim DAC step | 32 codes, srch 0 | 0.973 | 0.975 | 0.985 (ss_cold) | 0.974 to 0.985 | mV |
 | Trim DAC reach, smaller end | | 15.09 (ff_hot) | 15.11 | | 15.11 | mV |
-| Reference-loop phase margin | | 73.2 (ff_hot) | 73.4 | 75.0 | 73.5 | deg |
+| Reference-loop phase margin | | 73.2 (ff_hot) | 73.4 | 75.0 | 73.7 | deg |
 | Op-amp gain, run mode | DC | 87.3 (ff_hot) | 92.0 | | 87.3 | dB |
 | Start-up threshold, of M4's final current | | 13.2 (ff_hot) | 16.7 | | 13.1 | % |
 
@@ -74,7 +75,7 @@ stay within 0.09 mV. Both margins are thin (see the README).
 ### Stretch and unmet figures
 
 Both stretch rows are met: drift at most 102.9 ppm/C against 120 (drift_stretch), and the four outputs within
-0.59% of one another in every sample against 1% (output_match). The specification's rows hold at the three corners.
+0.64% of one another in every sample against 1% (output_match). The specification's rows hold at the three corners.
 At the crossings of process, supply, temperature and passives that lie between them (doc/crossings.md, schematic,
 beside CI) four figures miss and are listed in signoff/pending with the design attempts made on them:
 
@@ -128,8 +129,12 @@ the supply (logic bench, from the model).
 ## Power-up, stall and supply order
 
 With both supplies on one 10 us ramp and rst_n released as vdd crosses 1.08 V, valid rises 25.3 to 25.5 us
-after that crossing and every output is within 1% of its final value 23.3 to 23.7 us after it (powerup
-bench). The outputs overshoot by about 30% while the supply is still ramping, before valid.
+after that crossing and every output is within 1% of its final value 22.5 to 23.5 us after it (powerup
+bench). The outputs overshoot by about 30% while the supply is still ramping, before valid. On this power-up
+the search starts 7 us after rst_n, and with 40 mismatch samples the offset after trim is at most 0.481 /
+0.441 / 0.447 mV at tt / ss_cold / ff_hot (trim_powerup bench, core and op-amp extracted, side runs, the first
+clock edge 0.95 us after rst_n) and 0.487 mV at ss, 1.08 V, 85 C with wcs passives (row trim_powerup_ss_hot,
+CI); at the other crossings, 20 samples on the schematic, 0.47 mV or less (doc/crossings.md).
 
 ![power-up at typical](plots/powerup.png)
 

@@ -113,10 +113,13 @@ project's own benches and measurements, found by their tests (tests/meas/run.sh)
   fingers) overshot 17% in the dacloop bench (dac_bias_step 13%); with 0.3 Mohm in series with CD for a zero, pu
   went into a relaxation oscillation in trim mode; CD all to vss let pu fall to 0.13 V in the ramp. Fix: CD
   split 4:1 between vdd and vss, the same 2 pF and the same loop, so that the ramp leaves d near its settled
-  value: pu within 12 mV at the hold and 2.6 mV by the first decision; worst of the 40 samples 0.487 mV, the
-  worst sample above on code 15 at 0.299 mV. The same tail had reached the trim bench's release at 25 us: its tt
-  sample 13 read an untrimmed offset 51 uV off its settled value and ended on code 15 at 0.504 mV, now code 16
-  at 0.398 mV.
+  value: pu within 12 mV at the hold and 2.6 mV by the first decision; worst of the 40 samples 0.487 mV. CD2 has
+  its own mismatch draw, so from this change every bench's samples draw the DAC's units and the cells after the
+  DAC (start-up, mirror, hold, kit cells) anew; the core's and the op-amp's draws are kept. On the same new draws
+  with CD2 tied to vdd (the old circuit; the planted fault dac_cd2_on_vdd) 4 of 40 samples end over 0.6 mV
+  (0.709, 0.656, 0.616, 0.603 mV), and with the split those four end on code 15 at 0.30 to 0.42 mV. The trim
+  bench's own release at 25 us came after the old loop had settled (its tt sample 13 read the same untrimmed
+  offset, within 2 uV, and the same code with rst_n at 60 us); its figures moved with the new draws.
 
 ## Benches and measurements (found by tests/meas/run.sh on behavioural stand-ins)
 - **Each clock edge was two posedges in the logic**: the adc_bridge had an unknown band (0.3 to 0.7 vddd),
