@@ -59,13 +59,14 @@ band (.noise from 10 kHz, below which the noise is slower than the search and th
 
 Each row's worst figure over tt, ss_cold and ff_hot, first with the reference core and the op-amp extracted from
 their layouts (Magic, C only; the configuration CI runs, `signoff run signoff/spreadtrim.toml` in `.ci/run` on a
-clean clone of 47928be, 2026-12-26), then on the schematic (`signoff run` of a copy of the same configuration
-without its two [[cell]] layouts, the same day: every row passed; its verdict was FAIL only for the planted fault
-in the drawn core, r2b_segments_of_r1, which a schematic run cannot show). trim_powerup_ss_hot is at the ss_hot
-crossing, not at the three corners. With the cells drawn, the core and startup benches read MP's and M4's currents
-on replicas at the macro's nodes. Mismatch rows ran 30 fixed-seed samples a corner (40 for trim_powerup_ss_hot);
-mismatch draws follow the netlist's device order, so the samples of the two columns are not the same draws. The
-model and logic rows come from the model and from Icarus, as their names say.
+clean clone of 47928be, 2026-12-26, and again of 5b5f85d with every figure the same), then on the schematic
+(`signoff run` of a copy of the same configuration without its two [[cell]] layouts, the same day: every row passed;
+its verdict was FAIL only for the planted fault in the drawn core, r2b_segments_of_r1, which a schematic run cannot
+show). trim_powerup_ss_hot is at the ss_hot crossing, not at the three corners. With the cells drawn, the core and
+startup benches read MP's and M4's currents on replicas at the macro's nodes. Mismatch rows ran 30 fixed-seed
+samples a corner (40 for trim_powerup_ss_hot); mismatch draws follow the netlist's device order, so the samples of
+the two columns are not the same draws. The model and logic rows come from the model and from Icarus, as their names
+say.
 
 | Row | Limit | Extracted (worst, corner) | Schematic (worst, corner) |
 |---|---|---|---|
@@ -163,8 +164,9 @@ both on a hold check.
 ## Release check
 
 `signoff run --release` on each configuration, in the project's checkout at 0517bc4 beside the locked limits (so that
-the lock check compares them), 2026-12-25. The notes that signoff prints under each check are left out here; the
-long N/A reasons are cut at 110 characters.
+the lock check compares them), 2026-12-25. It was not run again for the row trim_powerup_ss_hot and the fault
+dac_cd2_on_vdd added since; the CI runs above end in SIGNOFF PASS on both configurations with them. The notes that
+signoff prints under each check are left out here; the long N/A reasons are cut at 110 characters.
 
 ```
 signoff 1.6c: spreadtrim (models, ihp-sg13g2); logs in build/signoff/spreadtrim
@@ -230,11 +232,12 @@ LSB 0.5 uV from dac_lsb, so none was taken.
 prints `signoff/pending`, and runs `make check`; it fails on SIGNOFF FAIL.
 
 Timings on this machine (8 cores): one run of the trim bench (one sample, the whole circuit with the logic, 57 us
-of transient) takes about 27 s of CPU (800 s for 30 samples). `.ci/run` on a clean clone of 0517bc4 with an empty
-HOME, nothing else running, took 1360 s (22.7 min): the measurement and rule tests, the layout, `signoff run
-signoff/spreadtrim.toml` (1150 s for its rows, the 90 trim runs most of it, and 128 s for its three faults) and
-`signoff run signoff/spreadtrim_core.toml` (13 s), inside the 30 min aim. An earlier clean-clone run of bd13c67,
-with other simulations sharing the machine, took 2378 s.
+of transient) takes about 27 s of CPU (800 s for 30 samples), one of trim_powerup (44 us) about 45 s. `.ci/run` on a
+clean clone of 5b5f85d with an empty HOME, nothing else running, took 3508 s (58.5 min): the measurement and rule
+tests, the layout, `signoff run signoff/spreadtrim.toml` (2050 s for its rows, the 90 trim runs and the 40
+trim_powerup runs most of it, and 1341 s for its four faults, most of it dac_cd2_on_vdd's 40 samples, which ran on
+two cores) and `signoff run signoff/spreadtrim_core.toml` (about 20 s). The clean-clone run of 47928be, before that
+fault was added, took 2220 s.
 
 ## Where things are
 
