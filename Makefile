@@ -29,7 +29,12 @@ tools:
 	done
 	@test -f $(XSCHEMRC) || { echo "make: missing the kit's xschemrc: $(XSCHEMRC)" >&2; exit 1; }
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/netlist/stb_analog_vos.spice
+
+# the trim_offset bench's test top: the macro with an op-amp offset source (bench/vos_top.sh)
+build/netlist/stb_analog_vos.spice: spice/stb_analog.spice bench/vos_top.sh
+	@mkdir -p build/netlist
+	bash bench/vos_top.sh $@
 
 # xschem needs $HOME/.xschem; 'undo_type memory' keeps parallel runs from failing
 build/netlist/%.spice: xschem/%.sch | tools
