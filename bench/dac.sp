@@ -2,7 +2,8 @@
 * In trim mode the mirror gate pg is held at its value from run mode at the DAC's zero (code 16, srch 1),
 * so every unit carries the current it has at the zero. This bench makes that state: the macro runs closed
 * loop at the zero (bench/static_lines.inc) and sets pg; a second op-amp and DAC (the same leaf cells)
-* are biased from their own core and mirror copies whose gate pgc follows the macro's pg (Epg), and the
+* are biased from their own core and mirror copies whose gate pgc follows the macro's pg (Epg; the DAC's
+* steering pair sees that core's va2, vb2), and the
 * bench closes that op-amp through Einn so that its output stays at pg's level:
 * V(inp) - V(inn) = DAC(code) + the op-amp's own offset. The code of the second DAC is swept.
 * (In closed loop the macro's own offset moves the core current with it, and every unit with it, so the
@@ -23,7 +24,7 @@ Xcore2 vdd 0 pgc vcp2 va2 vb2 pb2 stb_core
 Xmir2  vdd 0 pgc vcp2 o0 o0 o0 o0 stb_mirror
 Vo0    o0 0 0.4
 Xop2   vdd 0 va2 inn2 oa2 pb2 0 hi 0 tp2 tn2 tc2 stb_opamp
-Xdac2  vdd 0 pgc pb2 vcp2 d4 d3 d2 d1 d0 e4 e3 e2 e1 e0 dsr esr tp2 tn2 tc2 stb_trimdac
+Xdac2  vdd 0 pgc pb2 vcp2 va2 vb2 d4 d3 d2 d1 d0 e4 e3 e2 e1 e0 dsr esr tp2 tn2 tc2 stb_trimdac
 * the servo: inn2 = va2 + (oa2 - pg), so the op-amp's output settles within millivolts of pg
 Einn  inn2 0 value = {v(va2) + v(oa2) - v(pg)}
 Vhi   hi 0 {vddd}

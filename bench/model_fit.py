@@ -77,7 +77,8 @@ def main():
         return (sum(p[f"W{k}"] * ((c >> k) & 1) for k in range(5)) - p["W4"]
                 + p["WS"] * (s - 1.0))
 
-    # loop in run mode: I = Icore (1 + S r), r = RA + RB (VOS + vdac I / I_zero)
+    # loop in run mode: I = Icore (1 + S r + S2 r^2), r = RA + RB (VOS + vdac k(r)). k(r) = 1 + KD r + KD2 r^2 is the
+    # DAC's current in run mode over its current at the zero: the DAC's steering pair sees the residual r as va - vb
     _, (i_code, r_code) = table(os.path.join(run, "fit_code.dat"), 2)
     _, (i_zero_v, r_zero_v) = table(os.path.join(run, "fit_zero.dat"), 2)
     if len(i_code) != 32 or len(i_zero_v) != 1:
@@ -87,8 +88,9 @@ def main():
     r_all = np.append(r_code, r_zero)
     a, b, c = lsq([np.ones(33), r_all, r_all * r_all], i_all)
     p["S"], p["S2"] = b / a, c / a
-    x_all = np.append(p["VOS_SYS"] + vdac(np.arange(32), 0.0) * i_code / i_zero, p["VOS_SYS"])
-    p["RA"], p["RB"] = lsq([np.ones(33), x_all], r_all)
+    vd_all = np.append(vdac(np.arange(32), 0.0), 0.0)
+    ra, rb, rbkd, rbkd2 = lsq([np.ones(33), p["VOS_SYS"] + vd_all, vd_all * r_all, vd_all * r_all**2], r_all)
+    p["RA"], p["RB"], p["KD"], p["KD2"] = ra, rb, rbkd / rb, rbkd2 / rb
     loop_fit_err_pct = np.max(np.abs(a * (1 + p["S"] * r_all + p["S2"] * r_all**2) / i_all - 1)) * 100
 
     # core over temperature at the DAC's zero
@@ -150,7 +152,7 @@ def main():
     p["THR"] = thr_pct / 100
 
     order = ["T_FIT", "VDD_FIT", "IP0", "KP", "KP2", "KP3", "VGS0", "DVGS", "DVGS2", "DVGS3", "G2", "TCR", "KLINE", "S", "RA", "RB",
-             "RT", "S2", "VOS_SYS", "W0", "W1", "W2", "W3", "W4", "WS", "VDD_START", "VDD_ON", "THR", "TAU", "T_KICK", "TAU_RESTART"]
+             "RT", "S2", "KD", "KD2", "VOS_SYS", "W0", "W1", "W2", "W3", "W4", "WS", "VDD_START", "VDD_ON", "THR", "TAU", "T_KICK", "TAU_RESTART"]
     with open(os.path.join(run, "fit.svh"), "w") as f:
         f.write("// written by bench/model_fit.py from the model bench's block runs\n")
         f.write("`define STB_MODEL_FIT #( \\\n")

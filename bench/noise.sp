@@ -18,7 +18,7 @@ Xmir2  vdd 0 pgc vcp2 o0 o0 o0 o0 stb_mirror
 Vo0    o0 0 0.4
 Xop2   vdd 0 inp2 inn2 oa2 pb2 hi 0 0 tp2 tn2 tc2 stb_opamp
 Vin    inp2 va2 0 ac 1
-Xdac2  vdd 0 pgc pb2 vcp2 hi 0 0 0 0 0 hi hi hi hi hi 0 tp2 tn2 tc2 stb_trimdac
+Xdac2  vdd 0 pgc pb2 vcp2 va2 vb2 hi 0 0 0 0 0 hi hi hi hi hi 0 tp2 tn2 tc2 stb_trimdac
 * the servo, slow (a 1 s RC), so that it holds the DC point and leaves the ac band open
 Bsrv  sv 0 V = v(oa2) - v(pg)
 Rsrv  sv svf 1meg

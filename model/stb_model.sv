@@ -2,10 +2,12 @@
 //
 // The analog part is a few equations whose parameters the model bench fits from block simulations at one
 // corner: the core current as a PTAT term plus a CTAT term, the residual offset that the loop leaves (the
-// op-amp's offset plus the trim DAC, whose units follow the core current), the start-up's threshold and the
-// loop's settling. The trim logic is the real stb_ctrl, instanced here, and the comparator it reads in trim
-// mode is the same DAC equation at the held bias. Currents are in A, voltages in V, temperature in C.
-// The defaults are the typical corner's fit (model bench at tt, extracted core and op-amp, CI run of 2026-12-25).
+// op-amp's offset plus the trim DAC, whose current in run mode follows the residual through its steering pair),
+// the start-up's threshold and the loop's settling. The trim logic is the real stb_ctrl, instanced here, and the
+// comparator it reads in trim mode is the same DAC equation at the held bias. Currents are in A, voltages in V,
+// temperature in C.
+// The defaults are the typical corner's fit (model bench at tt, extracted core and op-amp, a signoff sim run of
+// 2026-12-26 with the DAC's steering pair).
 `timescale 1ns/1ps
 module stb_model #(
     parameter real T_FIT       = 27.0,      // fit temperature
@@ -22,14 +24,17 @@ module stb_model #(
     parameter real DVGS3       = -2.63e-9,
     parameter real G2          = 2.667e-6,  // mirror ratio over R2 at T_FIT, A/V
     parameter real TCR         = 170e-6,    // rppd TC1
-    parameter real KLINE       = 574.1e-6,  // relative current change per V of vdd
+    parameter real KLINE       = 555.5e-6,  // relative current change per V of vdd
 
-    // loop: residual r = RA + RT dT + RB (VOS + vdac i / i_zero), current Icore (1 + S r + S2 r^2)
-    parameter real S           = 13.93,     // per V
-    parameter real S2          = -86.2,     // per V^2
-    parameter real RA          = 14.68e-6,
-    parameter real RT          = -1.837e-6, // V/K
-    parameter real RB          = 0.9951,
+    // loop: residual r = RA + RT dT + RB (VOS + vdac k(r)), current Icore (1 + S r + S2 r^2); k(r) = 1 + KD r +
+    // KD2 r^2 is the DAC's current over its value at the zero, which the DAC's steering pair keeps near 1
+    parameter real S           = 13.97,     // per V
+    parameter real S2          = -104.2,    // per V^2
+    parameter real RA          = -19.86e-6,
+    parameter real RT          = -1.846e-6, // V/K
+    parameter real RB          = 0.9896,
+    parameter real KD          = 1.786,     // per V
+    parameter real KD2         = -196.1,    // per V^2
 
     // op-amp offset and trim DAC at the held bias: vid = VOS + vdac(code, srch)
     parameter real VOS_SYS     = 49.65e-6,  // the corner's own offset (no mismatch)
@@ -42,12 +47,12 @@ module stb_model #(
     parameter real WS          = -487.5e-6, // the search unit
 
     // start-up and settling
-    parameter real VDD_START   = 0.8691,    // the start-up starts the core from here up
+    parameter real VDD_START   = 0.8752,    // the start-up starts the core from here up
     parameter real VDD_ON      = 0.6119,    // a running core keeps within 10% down to here
     parameter real THR         = 0.167,     // core_ok threshold, fraction of the final current
-    parameter real TAU         = 1483.0,    // ns, the loop's settling from a supply ramp
-    parameter real T_KICK      = 579.6,     // ns, after a collapse, until the start-up's kick moves the core
-    parameter real TAU_RESTART = 2648.0,    // ns, the settling after a collapse
+    parameter real TAU         = 1588.8,    // ns, the loop's settling from a supply ramp
+    parameter real T_KICK      = 590.5,     // ns, after a collapse, until the start-up's kick moves the core
+    parameter real TAU_RESTART = 2614.2,    // ns, the settling after a collapse
     parameter real VDDD_ON     = 0.6,       // logic and interface cells working
 
     // outputs
@@ -124,13 +129,13 @@ module stb_model #(
         return i_loop(residual(0.0));
     endfunction
 
-    // settled current in run mode; the DAC's units follow the core current, so i is found by iteration
+    // settled current in run mode; the DAC's current follows the residual, so r is found by iteration
     function automatic real i_settled(input logic [4:0] c, input logic s);
-        real i, iz;
-        iz = i_zero();
-        i = iz;
-        repeat (6) i = i_loop(residual(vdac(c, s) * i / iz));
-        return i;
+        real r, v;
+        v = vdac(c, s);
+        r = residual(v);
+        repeat (6) r = residual(v * (1.0 + KD * r + KD2 * r * r));
+        return i_loop(r);
     endfunction
 
     // with the logic unpowered every line is low and the DAC's two halves carry no code: its zero

@@ -15,10 +15,11 @@
 + hold trim eq srch code4 code3 code2 code1 code0 comp core_ok
 
 * ---- analog blocks ----
-* core: va, vb the diode nodes; ipt (MP's drain) is the op-amp's bias node pb
+* core: va, vb the diode nodes (also the gates of the DAC's steering pair, which makes its bias follow the
+* core's error while pg is held); ipt (MP's drain) is the op-amp's bias node pb
 Xcore  vdd vss pg vcp va vb pb stb_core
 Xop    vdd vss inp inn oa pb trim_p trimb_a eq_a tp tn tc stb_opamp
-Xdac   vdd vss pg pb vcp c4_a c3_a c2_a c1_a c0_a c4_b c3_b c2_b c1_b c0_b srch_a srch_b tp tn tc stb_trimdac
+Xdac   vdd vss pg pb vcp va vb c4_a c3_a c2_a c1_a c0_a c4_b c3_b c2_b c1_b c0_b srch_a srch_b tp tn tc stb_trimdac
 Xsu    vdd vss va pg out n1 stb_startup
 Xmir   vdd vss pg vcp iout0 iout1 iout2 iout3 stb_mirror
 Xhold  vdd vss out pg va vb inp inn hold_p hold_b trim_p trimb_a comp eq_a stb_hold

@@ -46,7 +46,7 @@ def text(x, y, s, size=0.2):
 
 
 # ---- ports ----
-ports = [("iopin", "vdd"), ("iopin", "vss"), ("ipin", "pg"), ("ipin", "pb"), ("ipin", "vcp"),
+ports = [("iopin", "vdd"), ("iopin", "vss"), ("ipin", "pg"), ("ipin", "pb"), ("ipin", "vcp"), ("ipin", "va"), ("ipin", "vb"),
          ("ipin", "c4"), ("ipin", "c3"), ("ipin", "c2"), ("ipin", "c1"), ("ipin", "c0"),
          ("ipin", "c4b"), ("ipin", "c3b"), ("ipin", "c2b"), ("ipin", "c1b"), ("ipin", "c0b"),
          ("ipin", "srch"), ("ipin", "srchb"), ("iopin", "tp"), ("iopin", "tn"), ("iopin", "tc")]
@@ -61,34 +61,53 @@ text(-400, 300,
      "Code c: c units to tp and 31 - c to tn; one step moves one unit across: LSB = 2 RS Iu.\\n"
      "Search unit U31: to tn (the side with 31 - c units) while srch = 1, to tc (no shift) when srch = 0.\\n"
      "DAC zero: code 16 with srch = 1, 16 units on each side.\\n"
-     "Iu 19.2 / 20.8 / 23.0 nA (ss_cold / tt / ff_hot), from a copy of the core current (~8/9) and of the\\n"
-     "PTAT ipt (~1/9), both ~ V / R(rppd), so that with RS (rppd, 1u x 91u) the LSB keeps within 1% over the\\n"
-     "corners: 0.975 / 0.985 / 0.975 mV at tt / ss_cold / ff_hot (dac bench, CI run, op-amp extracted). Currents here and\\n"
-     "below: op of the macro in run mode at the DAC's zero at each corner, a side run.")
+     "Iu 19.1 / 20.7 / 22.8 nA (ss_cold / tt / ff_hot), from copies of the core current steered by the core's\\n"
+     "own error (MXB, MXA) and a PTAT copy (~1/10), all ~ V / R(rppd), so that with RS (rppd, 1u x 91u) the LSB keeps\\n"
+     "within 1% over the corners: 0.975 / 0.984 / 0.977 mV at tt / ss_cold / ff_hot (dac bench, core and op-amp\\n"
+     "extracted, a signoff run in the checkout). Currents here and below: op of the macro in run mode at the DAC's\\n"
+     "zero at each corner, a side run.")
 
-# ---- bias: copies of the core current and of the PTAT ipt, 2/35 of it into a replica loop ----
+# ---- bias: two copies of the core current, steered by va - vb, and a copy of the PTAT ipt, into nr ----
 x0, y0 = 0, -300
-mos("p", "MRA", x0, y0, "nra", "pg", "sra", "vdd", "12u", "6u")
-rppd("RDR", x0 - 100, y0 - 60, "vdd", "sra", "1u", "350u")
-text(x0 + 40, y0 - 60, "MRA, RDR, MRC: an exact copy of the core's degenerated mirror unit and its\\n"
-     "cascode (1 uA, zero TC)")
-mos("p", "MRC", x0, y0 + 100, "nr", "vcp", "nra", "vdd", "8u", "1u")
-mos("p", "MPT", x0 - 300, y0, "nr", "pb", "vdd", "vdd", "1.4u", "10u")
-text(x0 - 700, y0 - 90, "MPT: on the op-amp's pb diode (2u/4u): 0.10 / 0.13 / 0.18 uA PTAT (ipt = dV/R1).\\n"
+for i in (1, 2):
+    xr = x0 - 250 * (i - 1)
+    mos("p", f"MRA{i}", xr, y0, f"nra{i}", "pg", f"sra{i}", "vdd", "12u", "6u")
+    rppd(f"RDR{i}", xr - 100, y0 - 60, "vdd", f"sra{i}", "1u", "350u")
+    mos("p", f"MRC{i}", xr, y0 + 100, "tl", "vcp", f"nra{i}", "vdd", "8u", "1u")
+text(x0 + 40, y0 - 60, "MRA1,2, RDR1,2, MRC1,2: two exact copies of the core's degenerated mirror unit and its\\n"
+     "cascode (2 uA, zero TC): the steering pair's tail tl")
+mos("p", "MXB", x0 + 150, y0 + 230, "nr", "vb", "sxb", "vdd", "40u", "2u", ng=8)
+mos("p", "MXA", x0 + 400, y0 + 230, "vss", "va", "sxa", "vdd", "90u", "2u", ng=18)
+rppd("RXB", x0 + 150, y0 + 160, "tl", "sxb", "1u", "58u")
+rppd("RXA", x0 + 400, y0 + 160, "tl", "sxa", "1u", "26u")
+text(x0 + 440, y0 + 130, "MXB, MXA: the trim's bias follows the core's own error. In trim mode pg is held where the\\n"
+     "untrimmed offset v left the loop, at T(v) = 0.76 / 1.19 of the zero-offset current at +15 / -15 mV (tt), and\\n"
+     "V(va) - V(vb) = v. The pair (gates on the core's nodes, no DC load) sends tl to nr in the share 40 : 90 at\\n"
+     "v = 0 (0.6 uA) and more of it as v rises, so that the units' current in the search stays within a few % of\\n"
+     "its zero-offset value: at most 0.70 mV left for offsets of -15 to +15 mV (trim_offset, three corners, core\\n"
+     "and op-amp extracted), against 2.45 mV with one copy straight into nr. Moderate to weak inversion\\n"
+     "(W/L 20 and 45) for gain near 1/(n Ut); RXB, RXA (15 and 6.7 kohm) take a little of it at cold, where the\\n"
+     "gain is highest. In run mode v is the trim's residual, so the split is the zero's. 5u fingers: the kit's model\\n"
+     "reads wider single fingers wrong (doc/failures.md). Mismatch of the pair moves the LSB (about 2%/mV of\\n"
+     "its offset, sigma about 0.3 mV over 80 and 180 um2 by the units' Avt), alike in trim and run mode, so not\\n"
+     "the trim")
+mos("p", "MPT", x0 - 600, y0, "nr", "pb", "vdd", "vdd", "0.7u", "10u")
+text(x0 - 1000, y0 - 90, "MPT: on the op-amp's pb diode (2u/4u): 0.05 / 0.07 / 0.10 uA PTAT (ipt = dV/R1).\\n"
      "With RS (rppd) it adds a part of the LSB that goes as T and not with the\\n"
-     "diodes' VGS; its share (~1/9 at tt, set with the dac bench) brings the LSB at ss_cold and ff_hot together")
-mos("n", "MND", x0, y0 + 200, "nr", "nr", "vss", "vss", "33u", "16u", ng=33)
-text(x0 + 40, y0 + 170, "MND: 33 fingers of 1u/16u, diode; MNM (2) and MNB (64) copy it in equal fingers,\\n"
-     "which keep the ratios over process. L = 16u so that MND's VDS (its VGS) stays above 4 Ut: 4.8 Ut at\\n"
-     "ff_hot (3.8 Ut at 8u), and MNM's DIBL gain over MND is 1.15 to 1.27 over the corners and crossings\\n"
-     "(1.25 to 1.43 at 8u). 33 rather than 35 fingers sets Iref for the LSB window")
-mos("n", "MNM", x0 + 300, y0 + 200, "d", "nr", "vss", "vss", "2u", "16u", ng=2)
-mos("n", "MNB", x0 + 600, y0 + 200, "pu", "nr", "vss", "vss", "64u", "16u", ng=64)
-text(x0 + 640, y0 + 170, "MNB: 2.3 to 2.8 uA pull-down of pu under the follower MF: pu (~18 pF of unit gates)\\n"
+     "diodes' VGS; its share (~1/10 at tt, set with the dac bench) brings the LSB at ss_cold and ff_hot together")
+mos("n", "MND", x0, y0 + 400, "nr", "nr", "vss", "vss", "20u", "16u", ng=20)
+text(x0 + 40, y0 + 370, "MND: 20 fingers of 1u/16u, diode, 0.65 / 0.68 / 0.73 uA (ss_cold / tt / ff_hot), 34 nA a\\n"
+     "finger as before the steering pair; MNM (2) and MNB (64) copy it in equal fingers, which keep the ratios over\\n"
+     "process. L = 16u so that MND's VDS (its VGS) stays above 4 Ut: 4.8 Ut at ff_hot (3.8 Ut at 8u), and MNM's\\n"
+     "DIBL gain over MND is 1.15 to 1.27 over the corners and crossings (1.25 to 1.43 at 8u). MXA's width (90u\\n"
+     "against MXB's 40u) sets Iref for the LSB window")
+mos("n", "MNM", x0 + 300, y0 + 400, "d", "nr", "vss", "vss", "2u", "16u", ng=2)
+mos("n", "MNB", x0 + 600, y0 + 400, "pu", "nr", "vss", "vss", "64u", "16u", ng=64)
+text(x0 + 640, y0 + 370, "MNB: 2.3 to 2.8 uA pull-down of pu under the follower MF: pu (~18 pF of unit gates)\\n"
      "slews down at 0.12 V/us at power-up; MF's 1/gm puts pu's pole near 3 Mrad/s")
 mos("n", "MF", x0 + 600, y0, "vdd", "d", "pu", "vss", "20u", "0.5u", ng=2)
 text(x0 + 640, y0 - 30, "MF: NMOS follower from d drives pu (the units' gates): the replica loop\\n"
-     f"sets pu so that the {NREP} replicas carry MNM's Iref: 83 nA at tt, 2/33 of MND's 1.13 uA and 21% more\\n"
+     f"sets pu so that the {NREP} replicas carry MNM's Iref: 83 nA at tt, 2/20 of MND's 0.68 uA and 21% more\\n"
      "by DIBL (d ~ 0.9 V against nr ~ 0.22 V; the LSB is set with RS around it). W/L = 40 in weak inversion:\\n"
      "VGS 0.13 to 0.29 V with body effect, so d = pu + VGS leaves the replicas ~0.3 V of VSD")
 for i in range(NREP):

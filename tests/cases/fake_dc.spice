@@ -52,7 +52,7 @@ R3 iout3 vss 1meg
 Bo out vss V = 0.7 + 1e7*(v(inp) - v(inn) - (v(tp) - v(tn)) + VOS)
 Rpb pb vss 1meg
 .ends stb_opamp
-.subckt stb_trimdac vdd vss pg pb vcp c4 c3 c2 c1 c0 c4b c3b c2b c1b c0b srch srchb tp tn tc
+.subckt stb_trimdac vdd vss pg pb vcp va vb c4 c3 c2 c1 c0 c4b c3b c2b c1b c0b srch srchb tp tn tc
 Bc code vss V = 16*u(v(c4)-0.6) + 8*u(v(c3)-0.6) + 4*u(v(c2)-0.6) + 2*u(v(c1)-0.6) + u(v(c0)-0.6)
 Bs sr vss V = u(v(srch)-0.6)
 Btn tn vss V = 0.6

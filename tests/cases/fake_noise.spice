@@ -18,7 +18,7 @@ Bpt ipt vss V = 0.7
 Rn inp inpn {RN}
 Bo out vss V = 0.7 + GAIN*(v(inpn) - v(inn))
 .ends stb_opamp
-.subckt stb_trimdac vdd vss pg pb vcp c4 c3 c2 c1 c0 c4b c3b c2b c1b c0b srch srchb tp tn tc
+.subckt stb_trimdac vdd vss pg pb vcp va vb c4 c3 c2 c1 c0 c4b c3b c2b c1b c0b srch srchb tp tn tc
 Btp tp vss V = 0.6
 Btn tn vss V = 0.6
 Btc tc vss V = 0.6
