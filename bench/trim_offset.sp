@@ -49,7 +49,9 @@ save v(xdut.va) v(xdut.vb) v(valid) v(trim) v(c4) v(c3) v(c2) v(c1) v(c0)
 tran 20n $&tstop
 let vid = v(xdut.vb) - v(xdut.va)
 meas tran tval when v(valid)=$&vh rise=1
-meas tran vt avg vid from=$&tv1 to=$&tv2
+* the window's start depends on tval, so that a run where valid never rises has no answer
+let tw1 = tval*0 + $&tv1
+meas tran vt avg vid from=$&tw1 to=$&tv2
 let offset_mv = abs(vt)*1e3
 let t_valid_us = (tval - tcross)*1e6
 let cd = 16*(v(c4) gt vh) + 8*(v(c3) gt vh) + 4*(v(c2) gt vh) + 2*(v(c1) gt vh) + (v(c0) gt vh)

@@ -216,3 +216,7 @@ Reviews of the signed-off macro
      - blocking
      - CD split 4:1 between vdd and vss: worst of 40 samples 0.487 mV
      - row trim_powerup_ss_hot (CI)
+   * - L2. Offsets toward ±15 mV: the held bias scaled the DAC's step, 2.45 mV left; 15 mV ended on code 31, retried
+     - major
+     - Steering pair on va, vb: 0.70 mV left; range trial before a retry; 15 mV still retried at 4 of 6 (pending)
+     - rows trim_reach_left, trim_reach_valid, trim_reach_searches (CI)

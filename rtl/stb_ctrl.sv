@@ -14,8 +14,10 @@
 //
 // Stall rules (core_ok low): until VALID is first reached, every stall returns to run mode with the reset
 // code and starts a new search, without limit. After that, a stall drops valid, keeps the code and restarts
-// SETTLE's count, 16 cycles then (5 after the search). A search that ends on a railed code (0 or 31) gets one
-// retry.
+// SETTLE's count, 16 cycles then (5 after the search). A search that ends on code 0 or 31 gets one more trial
+// of three cycles at that code with the search unit out, the DAC's full reach (15.5 steps): an offset within the
+// reach keeps its code (with a step of at most 1 mV the search's top trial lies at 15 steps, so an offset of
+// 15 mV ends there), one beyond it gets one retry from the reset state.
 `timescale 1ns/1ps
 module stb_ctrl (
     input  logic       clk,
@@ -39,7 +41,7 @@ module stb_ctrl (
                                                // and its outputs take up to 16 us to come within 1%
 
     typedef enum logic [2:0] {
-        S_WAIT, S_HOLD, S_SAR, S_CLOSE1, S_CLOSE2, S_SETTLE, S_VALID
+        S_WAIT, S_HOLD, S_SAR, S_CLOSE1, S_CLOSE2, S_SETTLE, S_VALID, S_CHECK
     } state_t;
 
     state_t     state;
@@ -127,7 +129,25 @@ module stb_ctrl (
                 end
                 S_CLOSE1: begin
                     if (!retried && (code == 5'd0 || code == 5'd31)) begin
-                        // railed code: one retry from the reset state
+                        // railed code: one more trial at it with the search unit out, the DAC's full reach
+                        srch  <= 1'b0;
+                        eq_q  <= 1'b1;
+                        phase <= 2'd0;
+                        state <= S_CHECK;
+                    end else begin
+                        // op-amp back in run mode; S_loop closes through its weak path (trim = 0) first
+                        srch  <= 1'b0;
+                        trim  <= 1'b0;
+                        state <= S_CLOSE2;
+                    end
+                end
+                S_CHECK: begin
+                    if (phase != 2'd2) begin
+                        eq_q  <= 1'b0;
+                        phase <= phase + 2'd1;
+                    end else if (code == 5'd31 ? !comp : comp) begin
+                        // the offset lies beyond the reach (still above code 31, or below code 0): one retry
+                        // from the reset state
                         retried <= 1'b1;
                         hold    <= 1'b0;
                         trim    <= 1'b0;
@@ -136,8 +156,7 @@ module stb_ctrl (
                         count   <= '0;
                         state   <= S_WAIT;
                     end else begin
-                        // op-amp back in run mode; S_loop closes through its weak path (trim = 0) first
-                        srch  <= 1'b0;
+                        // within the reach: the code stands; op-amp back in run mode as in CLOSE1
                         trim  <= 1'b0;
                         state <= S_CLOSE2;
                     end

@@ -3,9 +3,11 @@
 module stb_logic_bench;
     localparam real PERIOD   = 1000.0;      // ns, 1 MHz
     localparam real T_VALID  = 30000.0;     // ns, from the supply reaching 1.08 V or from rst_n's release
-    // The railed-code retry runs WAIT (core_ok already high), HOLD, the five trials and CLOSE1 once more,
-    // 4 + 1 + 15 + 1 = 21 cycles, so a power-up with a retry may take that much longer.
-    localparam real T_RETRY  = 21000.0;
+    // A railed code first gets the range trial (3 cycles); an offset beyond the reach then gets the retry, which
+    // runs WAIT (core_ok already high), HOLD, the five trials and CLOSE1 once more: 3 + 4 + 1 + 15 + 1 = 24
+    // cycles, so a power-up with a retry may take that much longer. An offset within the reach ends on its code
+    // after the range trial, 3 cycles later than a search that ends elsewhere, still within T_VALID.
+    localparam real T_RETRY  = 24000.0;
     localparam int  RESETTLE = 16;
     localparam int  RANDOM_CASES = 200;
     localparam int  SPLIT = 150;            // the random cases of the first half, for even halves
@@ -13,7 +15,7 @@ module stb_logic_bench;
 
     // stb_ctrl's state encoding
     localparam logic [2:0] S_WAIT = 3'd0, S_HOLD = 3'd1, S_SAR = 3'd2, S_CLOSE1 = 3'd3, S_CLOSE2 = 3'd4,
-                           S_SETTLE = 3'd5, S_VALID = 3'd6;
+                           S_SETTLE = 3'd5, S_VALID = 3'd6, S_CHECK = 3'd7;
 
     // kinds of miss, each reported once a case
     localparam int M_UNKNOWN = 0, M_RESET = 1, M_NO_VALID = 2, M_LATE = 3, M_CODE = 4, M_RETRY = 5,
@@ -21,7 +23,7 @@ module stb_logic_bench;
                    M_RESETTLE = 11, M_UNSEEN = 12, M_COVERAGE = 13, M_STIMULUS = 14;
 
     // state labels for the stall cases: SETTLE before and after the first VALID are told apart
-    localparam int N_LABELS = 22;
+    localparam int N_LABELS = 25;
 
     real vdd = 0.0, vddd = 0.0;
     logic clk, rst_n = 1'b0;
@@ -70,6 +72,7 @@ module stb_logic_bench;
             S_CLOSE2: return 18;
             S_SETTLE: return after ? 21 : 19;
             S_VALID:  return 20;
+            S_CHECK:  return 22 + p;
             default:  return N_LABELS;
         endcase
     endfunction
@@ -83,6 +86,7 @@ module stb_logic_bench;
         if (k == 19) return "S_SETTLE";
         if (k == 20) return "S_VALID";
         if (k == 21) return "S_SETTLE after VALID";
+        if (k >= 22 && k <= 24) return $sformatf("S_CHECK phase %0d", k - 22);
         return "an unknown state";
     endfunction
 
@@ -272,13 +276,15 @@ module stb_logic_bench;
             repeat (3) @(posedge clk);
             #2;
             check_code();
-            if (retries_now != ((dut.code == 5'd0 || dut.code == 5'd31) ? 1 : 0))
+            // a retry only for an offset beyond the DAC's reach: past code 31 or code 0 with the search unit out
+            if (retries_now != ((dut.code == 5'd31 && dut.vid(5'd31, 1'b0) < 0.0)
+                                || (dut.code == 5'd0 && dut.vid(5'd0, 1'b0) >= 0.0) ? 1 : 0))
                 miss(M_RETRY, $sformatf("%0d retries, ending on code %0d", retries_now, dut.code));
         end
         cases = cases + 1;
     endtask
 
-    // valid's time from t_ref, against 30 us plus the retry's 21 us
+    // valid's time from t_ref, against 30 us plus the retry's 24 us
     task automatic check_time();
         real t;
         t = t_valid_rise - t_ref;

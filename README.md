@@ -27,6 +27,7 @@ through the kit's OpenROAD flow. doc/datasheet.md describes the macro for its us
    │  │   │              │             │ MP: NMOS copy of  │
  ┌─┴──┴───┴───┐  pg, pb │             │ M4 (gate va): ipt │
  │ stb_trimdac│◄────────┼─────────────┴──────┬────────────┘
+ │ va-vb pair │◄ va, vb │                    │
  └─────▲──────┘         │                    │ va (sense)
        │ code<4:0>, srch│  out ◄─ kick ┌─────┴────────┐
        │                │              │ stb_startup  ├─► core_ok
@@ -39,14 +40,19 @@ through the kit's OpenROAD flow. doc/datasheet.md describes the macro for its us
 The trim DAC steers 31 binary-weighted unit currents (and one search unit) into the sources of the op-amp's
 input pair, across two matched rppd resistors RS: at the trip point V(inp) - V(inn) = RS (Ia - Ib), so every
 step is 2 RS Iu. Code c puts c units on tp and 31 - c on tn; the search unit joins tn while srch = 1. The
-DAC's zero, and the reset state, is code 16 with srch = 1.
+DAC's zero, and the reset state, is code 16 with srch = 1. The units copy the core's current, which in the search is
+the current that the untrimmed offset left the loop when pg was held (0.76 of it at +15 mV); a PMOS pair on the
+core's nodes va and vb, whose difference is that offset, steers two copies of the core's current into the DAC's bias
+the other way, so that offsets of -15 to +15 mV are trimmed to within a step.
 
 After the POR the logic waits until core_ok has been high for four cycles, holds pg (hold), and turns the op-amp
 into the comparator (trim: both inputs on va, Cc off the output). Each of the five trials takes three cycles: the
 trial code is set on a rising edge with eq, which shorts the first stage and ties out to the NAND2 that reads it
 until the falling edge, and comp is sampled 2.5 us later, on the third rising edge, where the next trial is set.
-Then the loop closes in two steps and valid rises after two more cycles with core_ok high, 25.3 to 25.5 us after
-the supply crosses 1.08 V (26 edges, so a clock up to 15% slow still meets 30 us). Every switch that hold and trim
+A search that ends on code 0 or 31 gets one more trial there with the search unit out, the DAC's full reach, and
+is retried only if the offset lies beyond it. Then the loop closes in two steps and valid rises after two more
+cycles with core_ok high, 25.3 to 25.5 us after the supply crosses 1.08 V (26 edges, so a clock up to 15% slow still
+meets 30 us; 29 edges after a search that ends on code 0 or 31). Every switch that hold and trim
 steer takes its gate from inverters on vdd, so a logic without its supply (vddd late) leaves the loop closed.
 
 The 0.6 mV of offset after trim is split in two rows of our own: the silent search (the trim bench's transient has
@@ -58,11 +64,13 @@ band (.noise from 10 kHz, below which the noise is slower than the search and th
 ## Results
 
 Each row's worst figure over tt, ss_cold and ff_hot, first with the reference core and the op-amp extracted from
-their layouts (Magic, C only; the configuration CI runs, `signoff run signoff/spreadtrim.toml` in `.ci/run` on a
-clean clone of 47928be, 2026-12-26, and again of 5b5f85d with every figure the same), then on the schematic
-(`signoff run` of a copy of the same configuration without its two [[cell]] layouts, the same day: every row passed;
-its verdict was FAIL only for the planted fault in the drawn core, r2b_segments_of_r1, which a schematic run cannot
-show). trim_powerup_ss_hot is at the ss_hot crossing, not at the three corners. With the cells drawn, the core and
+their layouts (Magic, C only; the configuration CI runs, `signoff run signoff/spreadtrim.toml` in the checkout of
+the DAC's steering pair and range trial, 2026-12-26, before its commit; `.ci/run` on a clean clone of that commit ran
+the same rows), then on the schematic (`signoff run` of a copy of the configuration without its two [[cell]] layouts,
+at 5b5f85d, before the steering pair: not run again, so the schematic column of every trim and DAC row is of the
+earlier DAC; its verdict was FAIL only for the planted fault in the drawn core, r2b_segments_of_r1, which a schematic
+run cannot show). trim_powerup_ss_hot is at the ss_hot crossing, not at the three corners; the trim_reach rows add
+an op-amp offset of -15 to +15 mV to nominal devices. With the cells drawn, the core and
 startup benches read MP's and M4's currents on replicas at the macro's nodes. Mismatch rows ran 30 fixed-seed
 samples a corner (40 for trim_powerup_ss_hot); mismatch draws follow the netlist's device order, so the samples of
 the two columns are not the same draws. The model and logic rows come from the model and from Icarus, as their names
@@ -73,50 +81,53 @@ say.
 | iout_typ | 0.98 to 1.02 uA at tt | 0.988 uA | 0.992 uA |
 | iout_corners | 0.8 to 1.2 uA | 0.968 to 1.029 uA | 0.971 to 1.034 uA |
 | valid_time | at most 30 us | 25.50 us (ss_cold; 25.32 at ff_hot) | 25.50 us |
-| settle_time | at most 30 us | 23.50 us (tt) | 23.32 us (ff_hot) |
-| recovery_time | at most 30 us | 16.50 us (ss_cold) | 16.48 us (ss_cold) |
-| supply_current | at most 12 uA at tt | 9.56 uA | 9.60 uA |
-| offset_after_trim | at most 0.6 mV, every sample | 0.448 mV (ff_hot sample 12) | 0.475 mV (ss_cold sample 17) |
-| offset_before_trim (stretch, reported) | none | -1.28 to +0.98 mV at tt (sigma 0.52 mV) | -1.37 to +0.91 mV at tt (sigma 0.54 mV) |
-| dac_lsb | at most 1 mV | 0.985 mV (ss_cold) | 0.985 mV (ss_cold) |
-| dac_range | at least 15 mV | 15.09 mV (ff_hot) | 15.11 mV (ff_hot) |
-| drift | at most 250 ppm/C | 102.9 ppm/C (ff_hot) | 100.8 ppm/C (ff_hot) |
-| drift_stretch (stretch) | at most 120 ppm/C | 102.9 ppm/C: met | 100.8 ppm/C: met |
-| line | at most 2 % | 0.066 % (ff_hot) | 0.066 % (ff_hot) |
+| settle_time | at most 30 us | 23.50 us (ss_cold) | 23.32 us (ff_hot) |
+| recovery_time | at most 30 us | 15.95 us (ss_cold) | 16.48 us (ss_cold) |
+| supply_current | at most 12 uA at tt | 10.51 uA | 9.60 uA |
+| offset_after_trim | at most 0.6 mV, every sample | 0.500 mV (tt sample 13) | 0.475 mV (ss_cold sample 17) |
+| offset_before_trim (stretch, reported) | none | -1.25 to +0.97 mV at tt (sigma 0.51 mV) | -1.37 to +0.91 mV at tt (sigma 0.54 mV) |
+| dac_lsb | at most 1 mV | 0.984 mV (ss_cold) | 0.985 mV (ss_cold) |
+| dac_range | at least 15 mV | 15.11 mV (tt) | 15.11 mV (ff_hot) |
+| drift | at most 250 ppm/C | 103.0 ppm/C (ff_hot) | 100.8 ppm/C (ff_hot) |
+| drift_stretch (stretch) | at most 120 ppm/C | 103.0 ppm/C: met | 100.8 ppm/C: met |
+| line | at most 2 % | 0.065 % (ff_hot) | 0.066 % (ff_hot) |
 | compliance | at most 1 % at 1.08 V | 0.082 % (ff_hot) | 0.083 % (ff_hot) |
-| phase_margin | at least 55 deg | 73.2 deg (ff_hot) | 73.7 deg (ff_hot) |
-| output_match (stretch) | at most 1 % | 0.64 % (tt sample 25): met | 0.70 % (tt sample 9): met |
-| model_agreement (model against transistors) | at most 2 % | 0.081 % (ff_hot; 0.005 tt, 0.058 ss_cold) | 0.081 % (ff_hot) |
-| logic_bench (Icarus, around the model) | 0 failures | 0 of 305 cases | |
+| phase_margin | at least 55 deg | 70.8 deg (tt) | 73.7 deg (ff_hot) |
+| output_match (stretch) | at most 1 % | 0.82 % (tt sample 19): met | 0.70 % (tt sample 9): met |
+| model_agreement (model against transistors) | at most 2 % | 0.057 % (tt; 0.030 ss_cold, 0.031 ff_hot; model bench run above) | 0.081 % (ff_hot) |
+| logic_bench (Icarus, around the model) | 0 failures | 0 of 308 cases | |
 | logic_reset (Icarus) | 0 unknown outputs | 0 of 1820 samples | |
 | flow_violations (OpenROAD) | 0 | 0 | |
-| flow_slack_slow, flow_slack_fast (5% derate) | at least 0 ns | 0.378 ns (slow), 0.129 ns (fast), both hold | |
-| model_drift (own, from the model) | at most 250 ppm/C | 107.2 ppm/C (ff_hot) | 105.1 ppm/C (ff_hot) |
+| flow_slack_slow, flow_slack_fast (5% derate) | at least 0 ns | 0.383 ns (slow), 0.133 ns (fast), both hold | |
+| model_drift (own, from the model) | at most 250 ppm/C | 107.1 ppm/C (ff_hot) | 105.1 ppm/C (ff_hot) |
 | order_valid (own: vddd 20 us first; vdd dip) | at most 30 us | 25.50 us (ss_cold, vddd first) | 25.50 us (ss_cold, vddd first) |
-| order_settle (own) | at most 30 us | 22.82 us (ff_hot, vddd first) | 22.76 us (ff_hot, vddd first) |
+| order_settle (own) | at most 30 us | 23.50 us (ss_cold) | 22.76 us (ff_hot, vddd first) |
 | order_code (own: code kept through a vdd dip) | 1 | 1 | 1 |
 | ipt_ptat (own, R1) | 1.2 to 1.45 | 1.279 (ff_hot) to 1.341 | 1.279 to 1.341 |
 | srch_shift (own, R2, signed) | 0.45 to 0.55 LSB | 0.500 LSB | 0.500 LSB |
-| dac_step_min (own) | at least 0.968 mV | 0.973 mV (ff_hot) | 0.974 mV (ff_hot) |
-| opamp_gain (own, R4, R8) | at least 80 dB | 87.3 dB (ff_hot) | 87.3 dB (ff_hot) |
+| dac_step_min (own) | at least 0.968 mV | 0.974 mV (tt) | 0.974 mV (ff_hot) |
+| opamp_gain (own, R4, R8) | at least 80 dB | 87.4 dB (ff_hot) | 87.3 dB (ff_hot) |
 | vddd_static (own, R5) | at most 0.5 uA | 0.108 uA (ff_hot) | 0.108 uA (ff_hot) |
 | startup_threshold (own, R7) | at least 5 % | 13.2 % (ff_hot) | 13.1 % (ff_hot) |
 | dac_bias_step (own) | at most 13 % | 0 % | 0 % |
-| lag_peak (own: vddd 20 us late) | at most 10 % | 1.06 % (tt) | 1.05 % (tt) |
+| lag_peak (own: vddd 20 us late) | at most 10 % | 1.16 % (tt) | 1.05 % (tt) |
 | lag_valid (own) | at most 30 us | 25.50 us | 25.50 us |
-| iout_spread (own: mismatch, tt) | 0.95 to 1.05 uA | 0.974 to 1.017 uA | 0.975 to 1.016 uA |
-| trim_silent (own) | at most 0.51 mV, every sample | 0.448 mV (ff_hot sample 12) | 0.475 mV (ss_cold sample 17) |
-| trim_powerup_ss_hot (own: datasheet power-up at ss, 1.08 V, 85 C, 40 samples) | at most 0.51 mV, every sample | 0.487 mV (sample 12) | 0.502 mV (sample 20) |
+| iout_spread (own: mismatch, tt) | 0.95 to 1.05 uA | 0.973 to 1.013 uA | 0.975 to 1.016 uA |
+| trim_silent (own) | at most 0.51 mV, every sample | 0.500 mV (tt sample 13) | 0.475 mV (ss_cold sample 17) |
+| trim_powerup_ss_hot (own: datasheet power-up at ss, 1.08 V, 85 C, 40 samples) | at most 0.51 mV, every sample | 0.481 mV (sample 35) | 0.502 mV (sample 20) |
+| trim_reach_left (own: op-amp offset -15 to +15 mV, nominal) | at most 1 mV | 0.700 mV (ff_hot, -15 mV) | |
+| trim_reach_valid (own) | at most 30 us | 49.96 us (tt, ss_cold, ff_hot at +15 mV, ss_cold at -15 mV): unmet, pending | |
+| trim_reach_searches (own) | at most 1 | 2 (the same four): unmet, pending | |
 | comparator_noise (own, .noise estimate) | at most 0.09 mV (three sigma) | 0.0897 mV (ff_hot) | 0.0882 mV (ff_hot) |
-| core_loop_pm (drawn core, spreadtrim_core.toml) | at least 55 deg | 73.2 deg (ff_hot) | |
+| core_loop_pm (drawn core, spreadtrim_core.toml) | at least 55 deg | 70.8 deg (tt; signoff sim, extracted) | |
 
 The drawn core passes the kit's DRC and matches its schematic in LVS (`signoff run signoff/spreadtrim_core.toml`,
 SIGNOFF PASS). stb_core is 85.8 x 103.8 um (8911 um2) with 566 fF of extracted wiring, stb_opamp 124.7 x 127.7 um
 (15919 um2) with 564 fF. Our own measurement of two kit rules (`make rules`) gives an LU.b margin of 18.1 um (core)
 and 15.5 um (op-amp), and 0.06 um of Metal1 space beside wide lines in both; there is no wide line on Metal2 to
 Metal5 within 2.24 um of another, and no TopMetal2. comparator_noise is the tightest row (0.3 uV left at ff_hot
-on the extracted core); trim_silent keeps 62 uV, and their sum, at most 0.538 mV (ff_hot), is under the 0.6 mV of
-offset_after_trim.
+on the extracted core); trim_silent keeps 10 uV (tt sample 13), and their sum, at most 0.586 mV (tt), is under the
+0.6 mV of offset_after_trim.
 
 Five planted faults are caught in the same runs: search_unit_wrong_side (row srch_shift), r2b_segments_of_r1 (R2b
 drawn with R1's eight segments, row model_drift at 340 ppm/C), stall_keeps_trial_code (row logic_bench),
@@ -134,38 +145,47 @@ The model bench (`bench/model.sh`) runs four simulations at the corner it is giv
 `bench/model_fit.sp` (the 32 codes in run mode, the supply and temperature sweeps, a start from a supply ramp and a
 forced collapse), the dac and startup benches, and the transistors' power-up. `bench/model_fit.py` fits the model's
 parameters from the first three, the model runs the power-up's stimulus in Icarus, and error_pct compares the
-settled currents. In the CI run above the model found the transistors' code at each corner and agreed within 0.081%;
-its other figures against the transistors' own benches were:
+settled currents. In a run of the model bench at the three corners (`signoff sim`, core and op-amp extracted,
+2026-12-26, with the DAC's steering pair and the model's run-mode DAC scale k(r)) the model found the transistors'
+code at each corner and agreed within 0.057%; its other figures against the transistors' own benches (the checkout's
+`signoff run` above) were:
 
-| Figure (CI run) | tt | ss_cold | ff_hot | Transistors' bench |
+| Figure | tt | ss_cold | ff_hot | Transistors' bench |
 |---|---|---|---|---|
 | valid after the supply reaches 1.08 V, model | 25.50 us | 25.50 us | 25.32 us | powerup: 25.50 / 25.50 / 25.32 us |
-| valid again after a 2 us collapse, model | 18.50 us | 18.50 us | 18.31 us | collapse: 18.50 / 19.50 / 18.32 us |
-| back within 1% after the collapse, model | 12.76 us | 15.79 us | 11.49 us | collapse: 12.82 / 16.50 / 11.69 us |
-| drift with the code held, model | 20.2 ppm/C | 45.0 ppm/C | 107.2 ppm/C | drift: 20.7 / 50.1 / 102.9 ppm/C |
+| valid again after a 2 us collapse, model | 18.50 us | 18.50 us | 18.31 us | collapse: 22.50 / 23.50 / 18.32 us |
+| back within 1% after the collapse, model | 12.62 us | 15.45 us | 11.04 us | collapse: 12.68 / 15.95 / 11.10 us |
+| drift with the code held, model | 20.1 ppm/C | 45.2 ppm/C | 107.1 ppm/C | drift: 20.7 / 50.0 / 103.0 ppm/C |
+
+At tt and ss_cold the transistors' core_ok falls once more about 3 us after the core restarts from the collapse, so
+SETTLE's 16 cycles begin again and valid returns 4 us later than the model's (doc/failures.md); the outputs are
+back within 1% as the model has it.
 
 Beside CI the model bench also ran at the seven crossings (`signoff sim bench/side/crossings.toml model`,
 schematic, 2026-12-25): error_pct 0.003 to 0.11%, except fs, where the model's search ended one code below the
 transistors' (15 against 16) and the settled current differed by 1.31%. The balance there lies within a few
 microvolts of a decision, where the transistor comparator's own dynamic error decides.
 
-Records too long for the transistors come from the model. The logic bench (`make logic`, 57 s) runs 305 power-ups
+Records too long for the transistors come from the model. The logic bench (`make logic`) runs 308 power-ups
 of the model with the real stb_ctrl: 200 seeded random offsets over +-25 mV with random supply, temperature and
 release phase, nine full supply ramps, fixed offsets at the DAC's ends, and core_ok dropped after every clock edge of
-a power-up, before and after VALID. Every search ended on the nearest code. Without a retry valid rose within 25.98
-us; the 95 power-ups whose offset lay beyond the DAC's reach railed, were retried once and raised valid within 46.96
-us. The DAC's linearity from the fitted bit weights is within 0.0013 LSB (DNL) and 0.0007 LSB (INL) at every corner,
+a power-up, before and after VALID. Every search ended on the nearest code. Without a retry valid rose within 28.64
+us (a search that ends on code 0 or 31 takes the range trial's three cycles); the 91 power-ups whose offset lay
+beyond the DAC's reach railed, failed the range trial, were retried once and raised valid within 49.96 us (a run in
+the checkout, 2026-12-26). The DAC's linearity from the fitted bit weights is within 0.0013 LSB (DNL) and 0.0007 LSB (INL) at every corner,
 and the fit leaves at most 3.5 uV of the transistors' 64-point transfer unexplained.
 
-The logic's flow (`make flow`, two cores, 181 s in the CI run) gives 233 cells with 3050 um2 of cell area (27
-registers), no routing or antenna violation, and 0.378 ns (slow) and 0.129 ns (fast) of worst slack with a 5% derate,
-both on a hold check.
+The logic's flow (`make flow`, two cores; ORFS took 111 s in a run in the checkout, 2026-12-26) gives 258 cells with
+3280 um2 of cell area (27 registers), no routing or antenna violation, and 0.383 ns (slow) and 0.133 ns (fast) of
+worst slack with a 5% derate, both on a hold check.
 
 ## Release check
 
 `signoff run --release` on each configuration, in the project's checkout at 0517bc4 beside the locked limits (so that
-the lock check compares them), 2026-12-25. It was not run again for the row trim_powerup_ss_hot and the fault
-dac_cd2_on_vdd added since; the CI runs above end in SIGNOFF PASS on both configurations with them. The notes that
+the lock check compares them), 2026-12-25. It was not run again for the rows trim_powerup_ss_hot and trim_reach_*
+and the fault dac_cd2_on_vdd added since. With them, `signoff run signoff/spreadtrim.toml` ends in SIGNOFF OPEN: two
+of our own rows, trim_reach_valid and trim_reach_searches, miss at an op-amp offset of 15 mV and stand in
+signoff/pending, each with three recorded attempts in its out_of_reach. The notes that
 signoff prints under each check are left out here; the long N/A reasons are cut at 110 characters.
 
 ```
@@ -195,7 +215,7 @@ figures: stb_opamp.area_um2=15919 stb_core.area_um2=8910.7
 SIGNOFF PASS spreadtrim_core: 6 passed; not applicable: lef, rebuilt, goals
 ```
 
-Both end in SIGNOFF PASS, so no locked row is open. signoff/pending still lists four cases of our own, the
+Both ended in SIGNOFF PASS, so no locked row is open. signoff/pending also lists four cases of our own, the
 crossings beside CI where a figure misses its row's limit (the DAC's LSB, the output current against the passives,
 drift at ff_wcs and the comparator's noise). signoff's release check does not judge rows under keys without a
 colon. Three design attempts are recorded for each of them in doc/crossings.md. For the DAC's LSB, the output current and

@@ -19,15 +19,15 @@ allow, with `signoff sim bench/side/crossings.toml BENCH --corner C` (schematic,
 | Bench (block) | Figure | ss_hot | ff_cold | ff_hot_low | ss_bcs | ff_wcs | sf | fs |
 |---|---|---|---|---|---|---|---|---|
 | powerup (whole macro) | t_valid_us | 25.5 | 25.5 | 25.5 | 25.5 | 25.3 | 25.5 | 25.5 |
-| powerup | iout_ua | 0.980 | 1.023 | 1.033 | **1.234** | **0.785** | 1.040 | 0.958 |
-| powerup | idd_ua | 9.44 | 9.79 | 11.03 | 10.55 | 9.07 | 9.92 | 9.44 |
-| loop (op-amp) | pm_deg | 77.2 | 69.2 | 73.6 | 68.4 | 80.1 | 72.7 | 74.6 |
-| loop | gain_db | 89.3 | 91.9 | 86.7 | 88.8 | 87.1 | 91.7 | 92.2 |
-| noise (comparator) | vn3_mv | **0.099** | 0.077 | 0.090 | 0.077 | **0.097** | 0.084 | 0.085 |
-| dac (trim DAC) | lsb_mv | **1.018** | 0.891 | 0.924 | **1.006** | 0.936 | **1.026** | 0.931 |
-| dac | range_mv | 15.76 | **13.81** | **14.30** | 15.59 | **14.48** | 15.89 | **14.42** |
+| powerup | iout_ua | 0.979 | 1.023 | 1.033 | **1.234** | **0.785** | 1.040 | 0.945 |
+| powerup | idd_ua | 10.34 | 10.79 | 11.98 | 11.75 | 9.79 | 10.93 | 10.19 |
+| loop (op-amp) | pm_deg | 74.7 | 66.7 | 71.2 | 65.6 | 77.9 | 70.3 | 72.2 |
+| loop | gain_db | 89.4 | 92.0 | 86.7 | 88.8 | 87.2 | 91.8 | 92.3 |
+| noise (comparator) | vn3_mv | **0.098** | 0.076 | 0.089 | 0.077 | **0.097** | 0.084 | 0.085 |
+| dac (trim DAC) | lsb_mv | **1.016** | 0.894 | 0.926 | **1.005** | 0.938 | **1.028** | 0.930 |
+| dac | range_mv | 15.74 | **13.86** | **14.34** | 15.58 | **14.51** | 15.92 | **14.41** |
 | dac | srch_shift_lsb | 0.500 | 0.500 | 0.500 | 0.500 | 0.500 | 0.500 | 0.500 |
-| dacloop (DAC bias loop) | overshoot_pct | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| dacloop (DAC bias loop) | overshoot_pct | 0 | 0 | 0 | 0 | 0.006 | 0 | 0 |
 | startup | thr_pct | 7.7 | 15.6 | 7.8 | 11.2 | 17.0 | 17.5 | 15.0 |
 | core | ipt_ratio | 1.341 | 1.296 | 1.296 | 1.347 | 1.259 | 1.323 | 1.305 |
 | compliance (mirror) | dev_pct | 0.051 | 0.019 | 0.083 | 0.039 | 0.008 | 0.009 | 0.008 |
@@ -35,42 +35,45 @@ allow, with `signoff sim bench/side/crossings.toml BENCH --corner C` (schematic,
 | line | dev_pct | 0.056 | 0.020 | 0.066 | 0.021 | 0.073 | 0.022 | 0.023 |
 
 Bold marks a figure outside the limit of its row at the locked corners. Every block works at every crossing: the
-macro reaches VALID at 25.3 to 25.5 us, the loop keeps 68 deg of margin and 87 dB of gain, the start-up lets go at
+macro reaches VALID at 25.3 to 25.5 us, the loop keeps 65 deg of margin and 87 dB of gain, the start-up lets go at
 7.7% of M4's final current or more, and the DAC's bias loop does not overshoot.
 
 ## What misses, and why
 
-- **The DAC's LSB** leaves its 0.968 to 1.000 mV window off the ss_cold / ff_hot diagonal (0.891 to 1.026 mV), and
-  its reach falls to 13.8 mV at ff_cold. The unit current follows the core current and ipt in a blend that puts
+- **The DAC's LSB** leaves its 0.968 to 1.000 mV window off the ss_cold / ff_hot diagonal (0.894 to 1.028 mV), and
+  its reach falls to 13.9 mV at ff_cold. The unit current follows the core current and ipt in a blend that puts
   the LSB at the same value at ss_cold and ff_hot. The other diagonal is not held by that blend, and the DAC's
   reference copy MNM carries 1.15 to 1.27 times its share (DIBL at its higher drain), which moves with process.
   Listed in signoff/pending (crossing_dac_lsb).
 - **The output current** is 0.785 uA at ff_wcs and 1.234 uA at ss_bcs, outside 0.8 to 1.2 uA. It goes as the rppd
   sheet resistance, which the later absolute trim against an off-chip resistor is to take out (crossing_iout).
 - **Drift** is 389 ppm/C at ff_wcs: M5 keeps only 2.4 Ut of VDS there and loses current as it warms (crossing_drift).
-- **Comparator noise** three sigma is 0.097 to 0.099 mV at ff_wcs and ss_hot, over the 0.09 mV of the trim's split
+- **Comparator noise** three sigma is 0.097 to 0.098 mV at ff_wcs and ss_hot, over the 0.09 mV of the trim's split
   (crossing_noise).
 
-These runs were made on the schematic before the core was drawn.
+These runs were made on the schematic before the core was drawn; the powerup, loop, noise, dac and dacloop rows were
+run again (schematic, 2026-12-26) once the DAC's bias took the steering pair on va and vb.
 
 ## Trim on the datasheet's power-up
 
 The trim_powerup bench powers the macro up as the datasheet gives it (both supplies on one 10 us ramp, rst_n released
 as vdd crosses 1.08 V, the first clock edge 0.95 us later) with mismatch, and reads the offset after trim in VALID.
 At the six other crossings it ran with 20 samples on the schematic (`signoff sim bench/side/crossings.toml
-trim_powerup --corner C --samples 20`, 2026-12-26); ss_hot is the row trim_powerup_ss_hot (40 samples, core and
-op-amp extracted, in CI), whose figure here is from the same run made while designing:
+trim_powerup --corner C --samples 20`, 2026-12-26, with the DAC's steering pair); ss_hot is the row
+trim_powerup_ss_hot (40 samples, core and op-amp extracted, from the README's run):
 
 | | ss_hot | ff_cold | ff_hot_low | ss_bcs | ff_wcs | sf | fs |
 |---|---|---|---|---|---|---|---|
-| offset_mv, worst sample | 0.487 | 0.427 | 0.467 | 0.450 | 0.448 | 0.449 | 0.442 |
+| offset_mv, worst sample | 0.481 | 0.384 | 0.443 | 0.437 | 0.456 | 0.443 | 0.449 |
 | t_valid_us | 25.96 | 25.96 | 25.96 | 25.96 | 25.96 | 25.96 | 25.96 |
 
 Every sample is within trim_silent's 0.51 mV. With all of the DAC's loop cap from d to vdd, as before it was split
-between vdd and vss, 4 of the same 40 samples at ss_hot end over 0.6 mV (doc/failures.md).
+between vdd and vss (the planted fault dac_cd2_on_vdd), 5 of the same 40 samples at ss_hot end over 0.6 mV, at most
+0.761 mV (the README's run; doc/failures.md).
 
 ## Attempts on the DAC's LSB
 
+(Made on the DAC before its steering pair, whose bias was one copy of the core's current and the PTAT copy.)
 The step is 2 RS Iu. Iu is a copy of the current into MND (the core's unit current through MRA plus the PTAT copy
 through MPT), scaled by MNM's fingers and raised by MNM's DIBL, because MNM's drain d follows vdd while MND's sits at
 its own VGS. We read these at the DAC's zero with zero-volt probes at MRC, MPT, MNM and one unit, in the dac bench's
@@ -173,7 +176,7 @@ unless noted). The dac bench's figures of each attempt:
    corners stays inside its window below its old largest step (0.985 mV), which keeps the half-LSB part of
    trim_silent where it was. The noise is 0.081 mV at worst (ss_hot), 0.075 mV at the locked corners. The op-amp's
    offset at the DAC's zero rises to 0.43 to 0.57 mV, and the run-mode loop's phase margin is 62.4 deg at worst (tt,
-   loop bench, extracted; 73.2 deg in the CI run of the README). At the three locked corners (extracted) the rows of
+   loop bench, extracted; 73.2 deg in the CI run of 5b5f85d). At the three locked corners (extracted) the rows of
    the dac, dacloop, loop, powerup and noise benches held: smallest step 0.973 mV, reach 15.09 mV, overshoot 0.09%
    at most, gain 87.2 dB, iout 0.972 to 1.024 uA, valid at 25.50 us at worst, idd 10.28 uA at tt. The trim bench did not:
    at tt all 30 samples held (trim_silent 0.494 mV at worst, sample 24), but at ss_cold sample 1 ended at

@@ -39,12 +39,15 @@ passives).
 | Output voltage (each iout, at vdd = 1.08 V) | 0.1 | | 0.7 | V |
 
 The clock bound follows from the count: valid rises 26 clock edges after rst_n, 25.3 to 25.5 us at 1 MHz, so
-a clock up to 15% slow still meets 30 us.
+a clock up to 15% slow still meets 30 us. A search that ends on code 0 or 31 (an op-amp offset within half a step of
+the DAC's reach, 14.6 mV or more) takes the range trial's 3 edges more, 29, and meets 30 us only with a clock of at
+least 0.97 MHz.
 
 ## Electrical characteristics
 
 Worst figure over the three corners, extracted core and op-amp (CI) and schematic (the README's results, from
-the runs it names). Mismatch rows use 30 fixed-seed samples per corner.
+the runs it names; the schematic column is of the DAC before its steering pair). Mismatch rows use 30 fixed-seed
+samples per corner.
 
 | Parameter | Condition | Min | Typ (tt) | Max | Schematic | Unit |
 |---|---|---|---|---|---|---|
@@ -55,17 +58,18 @@ the runs it names). Mismatch rows use 30 fixed-seed samples per corner.
 | Line, 1.08 to 1.32 V | | | 0.022 | 0.066 (ff_hot) | 0.066 | % |
 | Compliance, 0.1 to 0.7 V | vdd = 1.08 V | | | 0.082 (ff_hot) | 0.083 | % |
 | Valid, from vdd reaching 1.08 V | 10 us ramp | 25.32 (ff_hot) | 25.50 | 25.50 | 25.50 | us |
-| Outputs within 1%, from vdd reaching 1.08 V | 10 us ramp | 22.52 (ss_cold) | 23.50 | 23.50 (tt) | 22.52 to 23.32 | us |
-| Outputs within 1% after a 2 us collapse | code held | 11.69 | 12.82 | 16.50 (ss_cold) | 16.48 | us |
-| Supply current from vdd, outputs excluded | valid | 8.35 (ss_cold) | 9.56 | 11.59 (ff_hot) | 9.60 at tt | uA |
+| Outputs within 1%, from vdd reaching 1.08 V | 10 us ramp | 23.32 (ff_hot) | 23.50 | 23.50 (ss_cold) | 22.52 to 23.32 | us |
+| Outputs within 1% after a 2 us collapse | code held | 11.10 | 12.68 | 15.95 (ss_cold) | 16.48 | us |
+| Supply current from vdd, outputs excluded | valid | 9.28 (ss_cold) | 10.51 | 12.52 (ff_hot) | 9.60 at tt | uA |
 | Supply current from vddd | valid | | 0.012 | 0.108 (ff_hot) | 0.108 | uA |
-| Op-amp offset before trim | 30 samples at tt | -1.28 | sigma 0.52 | 0.98 | -1.37 to 0.91, sigma 0.54 | mV |
-| Op-amp offset after trim | 90 samples | | | 0.448 | 0.475 | mV |
-| Op-amp offset after trim, rst_n released as vdd crosses 1.08 V | ss, 1.08 V, 85 C, wcs; 40 samples | | | 0.487 | 0.502 | mV |
-| Trim DAC step | 32 codes, srch 0 | 0.973 | 0.975 | 0.985 (ss_cold) | 0.974 to 0.985 | mV |
-| Trim DAC reach, smaller end | | 15.09 (ff_hot) | 15.11 | | 15.11 | mV |
-| Reference-loop phase margin | | 73.2 (ff_hot) | 73.4 | 75.0 | 73.7 | deg |
-| Op-amp gain, run mode | DC | 87.3 (ff_hot) | 92.0 | | 87.3 | dB |
+| Op-amp offset before trim | 30 samples at tt | -1.25 | sigma 0.51 | 0.97 | -1.37 to 0.91, sigma 0.54 | mV |
+| Op-amp offset after trim | 90 samples | | | 0.500 | 0.475 | mV |
+| Op-amp offset after trim, rst_n released as vdd crosses 1.08 V | ss, 1.08 V, 85 C, wcs; 40 samples | | | 0.481 | 0.502 | mV |
+| Op-amp offset left after trim, an offset of -15 to +15 mV added | nominal devices, rst_n as vdd crosses 1.08 V | | | 0.700 | | mV |
+| Trim DAC step | 32 codes, srch 0 | 0.974 | 0.975 | 0.984 (ss_cold) | 0.974 to 0.985 | mV |
+| Trim DAC reach, smaller end | | 15.11 (tt) | 15.11 | | 15.11 | mV |
+| Reference-loop phase margin | | 70.8 (tt) | 70.8 | 72.0 | 73.7 | deg |
+| Op-amp gain, run mode | DC | 87.4 (ff_hot) | 92.1 | | 87.3 | dB |
 | Start-up threshold, of M4's final current | | 13.2 (ff_hot) | 16.7 | | 13.1 | % |
 
 The offset after trim is split in two of our own rows: the silent search (the transient has no noise) must
@@ -89,9 +93,21 @@ beside CI) four figures miss and are listed in signoff/pending with the design a
 The absolute current follows the rppd sheet resistance and the diodes' VGS. The later revision's absolute trim
 against an off-chip resistor is meant to take that out.
 
+Two of our own rows miss at the three corners, both on an op-amp offset of 15 mV (28 times the untrimmed offset's
+sigma), and are listed in signoff/pending with three design attempts each (trim_offset bench, core and op-amp
+extracted):
+
+| Figure | Case | Value | Limit |
+|---|---|---|---|
+| Valid, from vdd reaching 1.08 V (trim_reach_valid) | +15 mV at tt, ss_cold, ff_hot; -15 mV at ss_cold | 49.96 us | 30 us |
+| Searches (trim_reach_searches) | the same four | 2 | 1 |
+
+The code is right in each (0.01 to 0.31 mV left): the range trial takes the offset for one beyond the DAC's reach,
+because at 15 mV the held step is still a few % short of the run step, and the search runs again.
+
 ## Trim sequence
 
-The logic (stb_ctrl, 233 cells of sg13g2_stdcell) runs from clk. After rst_n rises it waits until the
+The logic (stb_ctrl, 258 cells of sg13g2_stdcell) runs from clk. After rst_n rises it waits until the
 start-up reports a running core (core_ok) for four cycles. It then holds the mirror gate on C_hold (hold),
 turns the op-amp into a comparator (trim: both inputs on va, Cc off the output) and runs five trials of
 three cycles each, from the code's top bit down. Each trial sets its code on a rising edge and shorts the
@@ -117,30 +133,43 @@ valid    ___________________________________________________________________/‾
 | WAIT | 4 with core_ok high, after a two-flop synchroniser | run mode |
 | HOLD | 1 | hold 1 |
 | SAR | 15 (5 trials of 3) | trim 1, eq for the first half cycle of each trial |
+| CHECK | 3, only after a search that ends on code 0 or 31 | the code kept, srch 0: the DAC's full reach |
 | CLOSE | 2 | srch 0 and trim 0, then hold 0 |
 | SETTLE | 2 with core_ok high (16 after a stall in VALID) | run mode |
 | VALID | | valid 1 |
 
-A search that ends on code 0 or 31 is repeated once from the reset state. The DAC reaches 15.1 mV or more on
-either side (dac bench), about 30 times the untrimmed offset's sigma, so a railed code means a disturbed search
-or a defect. An offset beyond the reach still rails after the retry, and valid then rises up to 47 us after
-the supply (logic bench, from the model).
+A search that ends on code 0 or 31 gets one more trial at that code with the search unit out, the DAC's full reach
+(CHECK): an offset within it keeps its code, and valid rises three cycles later. Only an offset beyond the reach is
+searched once more from the reset state; it ends on the same code, and valid then rises up to 49.96 us after the
+supply (logic bench, from the model).
+
+The trim's reach as measured: the DAC reaches 15.1 mV or more on either side at zero offset (dac bench). In the
+search its units take their current from the held mirror gate, which the untrimmed offset moves by about 1.4% per mV;
+a pair on the core's nodes va and vb steers the DAC's bias against that. With an offset of -15 to +15 mV in series
+with the op-amp's input (nominal devices, 10 us ramp), the offset left in VALID is at most 0.70 mV at the three
+corners (trim_offset bench, core and op-amp extracted). From -10 to +10 mV valid rises 25.96 us after the supply
+reaches 1.08 V. An offset of 15 mV ends on code 31 or 0; where the held step is still a few % short there, the
+range trial finds the offset beyond the reach and the search runs again, to the same code: valid then rises 49.96 us
+after the supply (tt, ss_cold and ff_hot at +15 mV, ss_cold at -15 mV; 28.96 us at tt -15 mV). The untrimmed
+offset's sigma over mismatch is 0.52 mV.
 
 ## Power-up, stall and supply order
 
 With both supplies on one 10 us ramp and rst_n released as vdd crosses 1.08 V, valid rises 25.3 to 25.5 us
-after that crossing and every output is within 1% of its final value 22.5 to 23.5 us after it (powerup
+after that crossing and every output is within 1% of its final value 23.3 to 23.5 us after it (powerup
 bench). The outputs overshoot by about 30% while the supply is still ramping, before valid. On this power-up
-the search starts 7 us after rst_n, and with 40 mismatch samples the offset after trim is at most 0.481 /
-0.441 / 0.447 mV at tt / ss_cold / ff_hot (trim_powerup bench, core and op-amp extracted, side runs, the first
-clock edge 0.95 us after rst_n) and 0.487 mV at ss, 1.08 V, 85 C with wcs passives (row trim_powerup_ss_hot,
-CI); at the other crossings, 20 samples on the schematic, 0.47 mV or less (doc/crossings.md).
+the search starts 7 us after rst_n, and with 40 mismatch samples the offset after trim is at most 0.481 mV at ss,
+1.08 V, 85 C with wcs passives (row trim_powerup_ss_hot, the first clock edge 0.95 us after rst_n, core and op-amp
+extracted), and 0.46 mV or less at the six other crossings (20 samples, schematic, side runs; doc/crossings.md). At
+tt / ss_cold / ff_hot, side runs made before the DAC's steering pair, and not run again, gave 0.481 / 0.441 / 0.447 mV
+(40 samples, extracted).
 
 ![power-up at typical](plots/powerup.png)
 
 If the core stalls (collapse bench: the mirror gate pulled to vdd for 2 us after valid), valid falls, the
-code is kept, and the outputs are back within 1% within 11.7 to 16.5 us of the release (valid again after
-18.3 to 19.5 us, collapse bench). Until valid has first risen, a stall returns the logic to the reset code and
+code is kept, and the outputs are back within 1% within 11.1 to 16.0 us of the release (valid again after
+18.3 to 23.5 us, collapse bench: at tt and ss_cold core_ok falls once more as the core restarts, and SETTLE counts
+its 16 cycles again). Until valid has first risen, a stall returns the logic to the reset code and
 starts a new search. core_ok reaches the logic through a two-flop synchroniser, so a stall that begins in the
 two cycles before valid's edge still lets valid rise for one cycle before it falls (logic bench).
 
@@ -157,15 +186,15 @@ while valid falls only 7.3 to 7.5 us after the fall begins.
 
 ## Curves
 
-Output current over temperature with the trim code held (drift bench, CI):
+Output current over temperature with the trim code held (drift bench, core and op-amp extracted, the run of the README's results):
 
 ![output current over temperature](plots/iout_temp.png)
 
-The trim DAC's input-referred transfer at the trim's bias, search unit out and in (dac bench, CI):
+The trim DAC's input-referred transfer at the trim's bias, search unit out and in (dac bench, the same run):
 
 ![DAC transfer](plots/dac_steps.png)
 
-Each output's current over its voltage at vdd = 1.08 V (compliance bench, CI):
+Each output's current over its voltage at vdd = 1.08 V (compliance bench, the same run):
 
 ![compliance](plots/compliance.png)
 
@@ -202,7 +231,7 @@ model's largest error, about 1.3% of the current for one LSB of residual offset.
 
 ## Trim logic
 
-stb_ctrl goes through the kit's OpenROAD flow (flow/, sg13g2_stdcell) in 181 s (CI run): 233 cells, 3050 um2 of cell
-area with 27 registers, no routing or antenna violation, worst slack 0.378 ns at the slow corner and
-0.129 ns at the fast corner with a 5% derate (the worst path is a hold check at both). Its self-checking
+stb_ctrl goes through the kit's OpenROAD flow (flow/, sg13g2_stdcell; ORFS 111 s, a run in the checkout): 258 cells,
+3280 um2 of cell area with 27 registers, no routing or antenna violation, worst slack 0.383 ns at the slow corner and
+0.133 ns at the fast corner with a 5% derate (the worst path is a hold check at both). Its self-checking
 bench around the model and its reset test are summarised in the README.

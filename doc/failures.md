@@ -88,6 +88,25 @@ project's own benches and measurements, found by their tests (tests/meas/run.sh)
   share refers through RS. Fix: none kept. RSP, RSN in parallel with RS and twice the unit current mended the
   noise (0.081 mV at ss_hot) but left a 0.45 mV systematic offset, and one trim sample at ss_cold ended at
   0.585 mV (trim_silent 0.51); the second stage's balance has to follow the pair current (doc/crossings.md, two attempts).
+- **Offsets toward +-15 mV were trimmed on a scaled step** (trim_offset bench: an offset source in series with the
+  op-amp's inp after stb_hold's switches, nominal devices, core and op-amp extracted): the units copied the core's
+  current, and the held pg carries the current that the untrimmed offset v leaves the closed loop, T(v) = 0.76 / 1.19
+  of the zero-offset current at +15 / -15 mV (tt, op of the loop at the DAC's zero, side runs). The search found its
+  code on a step scaled by T(v); once the loop closed the core came back to its own current, the correction scaled
+  back, and the error grew as the square of the offset: 2.29 to 2.45 mV left at -15 mV, up to 1.64 mV at +-10 mV. The
+  dac bench (zero offset) and the model (bit weights that do not depend on the held bias) could not show it. Fix: a
+  PMOS pair on va and vb (MXB, MXA, 40u : 90u, L 2u, 15 and 6.7 kohm in their sources) steers two copies of the core's
+  current into the bias, so that the units' current in the search follows v the other way; the PTAT copy halved and
+  MXA's width keep the LSB where it was (0.975 / 0.984 / 0.977 mV): at most 0.70 mV left from -15 to +15 mV at the
+  three corners. Three cuts before it (whole power-ups, schematic, side runs): the pair balanced on one copy, 1.05 mV at
+  ff_hot -15 mV, since its gain 1/(2 n Ut) falls hot while the loop's sensitivity to v rises (1.29 to 1.50 %/mV,
+  ss_cold to ff_hot); 1 : 3 on two copies with the whole PTAT copy (L 1u), 0.76 mV, but the LSB 1.020 mV at ff_hot (the
+  PTAT share doubled); 1 : 9 on two copies beside a quarter copy and no PTAT copy, 0.78 mV, but the LSB near 1.026 mV at
+  ss_cold (from the units' current).
+- **A PMOS pair device of 40u in one finger carried almost nothing** (the first cut above): the kit's model reads a
+  single finger wider than about 10 um wrong (side runs at tt: PMOS 40u/1u one finger 0.17 uA where 10u carries
+  2.0 uA at the same bias; NMOS 24u/6u one finger 16.7 uA against 10.8 uA in four fingers of 6u). Fix: the pair in
+  fingers of 5u. Seen in the product and not changed here: the start-up's XMC (NMOS 24u/6u in one finger).
 
 ## Hold, logic and the trim's accuracy (stb_hold, stb_ctrl)
 - **One trim sample of 30 at ff_hot ended at 0.662 mV** (untrimmed -2.88 mV; code 19 where 18 was right;
@@ -120,6 +139,20 @@ project's own benches and measurements, found by their tests (tests/meas/run.sh)
   (0.709, 0.656, 0.616, 0.603 mV), and with the split those four end on code 15 at 0.30 to 0.42 mV. The trim
   bench's own release at 25 us came after the old loop had settled (its tt sample 13 read the same untrimmed
   offset, within 2 uV, and the same code with rst_n at 60 us); its figures moved with the new draws.
+- **An offset of 15 mV ended on code 31, and the logic retried it as a rail** (trim_offset at +-15 mV once the DAC's
+  bias followed the offset: codes 31 and 0, 0.03 to 0.31 mV left, valid 46.96 us after the supply): with a step of at
+  most 1 mV the search's top trial lies at 15 steps, at most 15 mV, so an offset at the DAC's specified reach ends
+  on code 31 (or 0), which the logic took for a disturbed search. Fix: a railed code gets one more trial at that code
+  with the search unit out, the DAC's full reach of 15.5 steps; only an offset beyond it is retried (3 more cycles, 29
+  edges to valid, for an offset that ends on code 0 or 31). Not enough at 15 mV: the held step is still a few % short
+  of the run step there, so the trial takes 15 mV for beyond the reach at tt, ss_cold and ff_hot +15 mV and ss_cold
+  -15 mV (valid 49.96 us, the right code after the retry); tt -15 mV keeps its code (28.96 us). Listed in
+  signoff/pending (trim_reach_valid, trim_reach_searches), three attempts in the rows' out_of_reach.
+- **With the DAC's steering pair, valid came back 4 us later after a collapse** (collapse bench: 22.50 / 23.50 us at
+  tt / ss_cold against 18.50 / 19.50 before; ff_hot 18.32 as before): core_ok falls once more 2.7 us after it rose
+  (tt, a run of the bench's deck with core_ok saved), so SETTLE's 16 cycles begin again. The outputs are back within
+  1% at 12.68 / 15.95 / 11.10 us, as before. The changes on the start-up's nodes are the pair's gates on va (1.3 pF)
+  and vb and the two new copies' gates on pg; which of them makes the dip was not run down. Fix: none yet.
 
 ## Benches and measurements (found by tests/meas/run.sh on behavioural stand-ins)
 - **Each clock edge was two posedges in the logic**: the adc_bridge had an unknown band (0.3 to 0.7 vddd),
@@ -265,3 +298,8 @@ are not kept.
   ff_hot) where the transistors keep core_ok low until the start-up's kick. Fix: a kick delay and a restart time
   constant, both fitted from a forced collapse in the block runs (valid again 18.3 to 18.5 us, against 18.3 to
   19.5 us in the collapse bench).
+- **With the DAC's steering pair the model's settled current fell 1.3% under the transistors' at every corner**
+  (model_agreement 1.32%, a run in the checkout): the model scaled the DAC's run-mode shift by the core's current
+  (i / i_zero), which the pair now cancels, so the fit of the residual against the code put RA 0.4 to 0.5 mV off.
+  Fix: the run-mode scale is k(r) = 1 + KD r + KD2 r^2 of the residual, fitted with RA and RB from the 32-code sweep
+  (residual fit within 52 to 72 uV, against 1.5 to 1.8 mV): 0.030 to 0.057% (model bench, three corners).
