@@ -214,7 +214,7 @@ Reviews of the signed-off macro
      - Test or run
    * - L1. Datasheet power-up at ss_hot: the search began before the DAC's bias loop settled; 0.720 mV
      - blocking
-     - CD split 4:1 between vdd and vss: worst of 40 samples 0.487 mV
+     - CD split 4:1 between vdd and vss: worst of 40 samples 0.481 mV
      - row trim_powerup_ss_hot (CI)
    * - L2. Offsets toward ±15 mV: the held bias scaled the DAC's step, 2.45 mV left; 15 mV ended on code 31, retried
      - major

@@ -162,7 +162,7 @@ SETTLE's 16 cycles begin again and valid returns 4 us later than the model's (do
 back within 1% as the model has it.
 
 Beside CI the model bench also ran at the seven crossings (`signoff sim bench/side/crossings.toml model`,
-schematic, 2026-12-25): error_pct 0.003 to 0.11%, except fs, where the model's search ended one code below the
+schematic, 2026-12-25, before the DAC's steering pair and the model's run-mode DAC scale; not run again): error_pct 0.003 to 0.11%, except fs, where the model's search ended one code below the
 transistors' (15 against 16) and the settled current differed by 1.31%. The balance there lies within a few
 microvolts of a decision, where the transistor comparator's own dynamic error decides.
 

@@ -52,10 +52,10 @@ samples per corner.
 | Parameter | Condition | Min | Typ (tt) | Max | Schematic | Unit |
 |---|---|---|---|---|---|---|
 | Output current, each output | trimmed, no mismatch | 0.968 (ss_cold) | 0.988 | 1.029 (ff_hot) | 0.971 to 1.034 | uA |
-| Output current, 30 mismatch samples | tt, after trim | 0.974 | | 1.017 | 0.975 to 1.016 | uA |
-| Spread of the four outputs | 30 samples, tt | | | 0.64 | 0.70 | % |
-| Drift, box method, 0 to 85 C | code held | | 20.7 | 102.9 (ff_hot) | 100.8 | ppm/C |
-| Line, 1.08 to 1.32 V | | | 0.022 | 0.066 (ff_hot) | 0.066 | % |
+| Output current, 30 mismatch samples | tt, after trim | 0.973 | | 1.013 | 0.975 to 1.016 | uA |
+| Spread of the four outputs | 30 samples, tt | | | 0.82 | 0.70 | % |
+| Drift, box method, 0 to 85 C | code held | | 20.7 | 103.0 (ff_hot) | 100.8 | ppm/C |
+| Line, 1.08 to 1.32 V | | | 0.022 | 0.065 (ff_hot) | 0.066 | % |
 | Compliance, 0.1 to 0.7 V | vdd = 1.08 V | | | 0.082 (ff_hot) | 0.083 | % |
 | Valid, from vdd reaching 1.08 V | 10 us ramp | 25.32 (ff_hot) | 25.50 | 25.50 | 25.50 | us |
 | Outputs within 1%, from vdd reaching 1.08 V | 10 us ramp | 23.32 (ff_hot) | 23.50 | 23.50 (ss_cold) | 22.52 to 23.32 | us |
@@ -78,8 +78,8 @@ stay within 0.09 mV. Both margins are thin (see the README).
 
 ### Stretch and unmet figures
 
-Both stretch rows are met: drift at most 102.9 ppm/C against 120 (drift_stretch), and the four outputs within
-0.64% of one another in every sample against 1% (output_match). The specification's rows hold at the three corners.
+Both stretch rows are met: drift at most 103.0 ppm/C against 120 (drift_stretch), and the four outputs within
+0.82% of one another in every sample against 1% (output_match). The specification's rows hold at the three corners.
 At the crossings of process, supply, temperature and passives that lie between them (doc/crossings.md, schematic,
 beside CI) four figures miss and are listed in signoff/pending with the design attempts made on them:
 
@@ -87,13 +87,13 @@ beside CI) four figures miss and are listed in signoff/pending with the design a
 |---|---|---|---|
 | Output current | ff_wcs, ss_bcs | 0.785, 1.234 uA | 0.8 to 1.2 uA |
 | Drift | ff_wcs | 389 ppm/C | 250 ppm/C |
-| Trim DAC step | off the ss_cold / ff_hot diagonal | 0.891 to 1.026 mV | 0.968 to 1.000 mV |
+| Trim DAC step | off the ss_cold / ff_hot diagonal | 0.894 to 1.028 mV | 0.968 to 1.000 mV |
 | Comparator noise, three sigma (estimate) | ss_hot, ff_wcs | 0.098, 0.097 mV | 0.09 mV of the trim's split |
 
 The absolute current follows the rppd sheet resistance and the diodes' VGS. The later revision's absolute trim
 against an off-chip resistor is meant to take that out.
 
-Two of our own rows miss at the three corners, both on an op-amp offset of 15 mV (28 times the untrimmed offset's
+Two of our own rows miss at the three corners, both on an op-amp offset of 15 mV (29 times the untrimmed offset's
 sigma), and are listed in signoff/pending with three design attempts each (trim_offset bench, core and op-amp
 extracted):
 
@@ -215,17 +215,19 @@ corner's fit. A chip testbench can set `temp_c` and `vos_mm` (a mismatch offset)
 size).
 
 The model bench fits the parameters at each corner from block runs and compares the model's settled output
-current with the transistors' power-up at that corner:
+current with the transistors' power-up at that corner (a signoff sim run of the model bench, core and op-amp
+extracted, 2026-12-26):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Settled output current, model | 0.9878 uA | 0.9682 uA | 1.0280 uA |
-| Settled output current, transistors (power-up) | 0.9879 uA | 0.9677 uA | 1.0288 uA |
-| Disagreement (row model_agreement, at most 2%) | 0.005% | 0.058% | 0.081% |
+| Settled output current, model | 0.9873 uA | 0.9674 uA | 1.0284 uA |
+| Settled output current, transistors (power-up) | 0.9879 uA | 0.9677 uA | 1.0287 uA |
+| Disagreement (row model_agreement, at most 2%) | 0.057% | 0.030% | 0.031% |
 | Trim code, model and transistors | 15, 15 | 15, 15 | 16, 16 |
-| Drift with the code held, model and drift bench | 20.2, 20.7 ppm/C | 45.0, 50.1 ppm/C | 107.2, 102.9 ppm/C |
+| Drift with the code held, model and drift bench | 20.1, 20.7 ppm/C | 45.2, 50.0 ppm/C | 107.1, 103.0 ppm/C |
 
-At the seven crossings (schematic, beside CI) the disagreement was 0.003 to 0.11%, except at fs, where the model's
+At the seven crossings (schematic, beside CI, 2026-12-25: before the DAC's steering pair and the model's run-mode
+DAC scale, not run again) the disagreement was 0.003 to 0.11%, except at fs, where the model's
 search ended one code below the transistors' and the currents differed by 1.31%. A code off the transistors' is the
 model's largest error, about 1.3% of the current for one LSB of residual offset.
 
