@@ -280,4 +280,4 @@ fault was added, took 2220 s.
 - `tests/meas/run.sh` and `tests/cases/` the tests of the benches' own measurements, `tests/rules/run.sh` those
   of the rule margins, `tests/faults/` the planted faults (patches that signoff applies to a copy)
 - `doc/datasheet.md` the datasheet, `doc/design_review.rst` the review table, `doc/failures.md` the design failures met, `doc/crossings.md`,
-  `doc/plots/`
+  `doc/attempts/` the three recorded attempts on the rows that stay unmet (their out_of_reach), `doc/plots/`
