@@ -128,7 +128,8 @@ Review of the first cut
    * - F5. Valid at 28.5 us, 1.5 cycles from 30 us
      - major
      - WAIT 4, trim set on the first trial's edge, SETTLE 2: valid at 25.3 to 25.5 us with three-cycle trials (26
-       edges: a clock up to 15% slow meets 30 us)
+       edges on the 10 us ramp: a clock up to 15% slow meets 30 us; 27 edges when the core starts after rst_n,
+       as on a fast ramp: at least 0.90 MHz)
      - powerup bench, row valid_time (CI); crossings (side)
    * - F6. Operating points: M7 in triode, M5 and MND under 4 Ut at ff_hot, MP's ratio, the PMOS switch halves at
        ss_cold, the start-up at ss_hot

@@ -51,9 +51,10 @@ trial code is set on a rising edge with eq, which shorts the first stage and tie
 until the falling edge, and comp is sampled 2.5 us later, on the third rising edge, where the next trial is set.
 A search that ends on code 0 or 31 gets one more trial there with the search unit out, the DAC's full reach, and
 is retried only if the offset lies beyond it. Then the loop closes in two steps and valid rises after two more
-cycles with core_ok high, 25.3 to 25.5 us after the supply crosses 1.08 V (26 edges, so a clock up to 15% slow still
-meets 30 us; 29 edges after a search that ends on code 0 or 31). Every switch that hold and trim
-steer takes its gate from inverters on vdd, so a logic without its supply (vddd late) leaves the loop closed.
+cycles with core_ok high, 25.3 to 25.5 us after the supply crosses 1.08 V on a 10 us ramp (26 edges, so a clock
+up to 15% slow still meets 30 us; 27 edges when the core starts only after rst_n, as on a fast ramp, which needs
+at least 0.90 MHz; 3 edges more after a search that ends on code 0 or 31). Every switch that hold and trim steer
+takes its gate from inverters on vdd, so a logic without its supply (vddd late) leaves the loop closed.
 
 The 0.6 mV of offset after trim is split in two rows of our own: the silent search (the trim bench's transient has
 no noise) must end within 0.51 mV in every sample, half of the largest LSB (0.493 mV) plus 0.017 mV for the

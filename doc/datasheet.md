@@ -25,7 +25,7 @@ passives).
 | iout0 to iout3 | output | vdd | 1 uA each, cascoded PMOS sources, into 0.1 to 0.7 V |
 | clk | input | vddd | 1 MHz trim clock |
 | rst_n | input | vddd | power-on reset, active low, asynchronous; must follow vdd (see Power-up) |
-| valid | output | vddd | high while the outputs are trimmed and settled |
+| valid | output | vddd | high once the trim is found and the loop has settled; on the 10 us ramp the outputs are then within 1% (see Power-up) |
 | pg | analog | vdd | mirror gate, a monitor and test pin only; leave it unconnected |
 
 ## Operating conditions
@@ -35,13 +35,17 @@ passives).
 | vdd | 1.08 | 1.2 | 1.32 | V |
 | vddd | 1.08 | 1.2 | 1.32 | V |
 | Junction temperature | 0 | 27 | 85 | C |
-| clk frequency | 0.87 | 1.0 | 1.0 | MHz |
+| clk frequency, 10 us supply ramp | 0.87 | 1.0 | 1.0 | MHz |
+| clk frequency, any ramp (the core may start after rst_n) | 0.90 | 1.0 | 1.0 | MHz |
 | Output voltage (each iout, at vdd = 1.08 V) | 0.1 | | 0.7 | V |
 
-The clock bound follows from the count: valid rises 26 clock edges after rst_n, 25.3 to 25.5 us at 1 MHz, so
-a clock up to 15% slow still meets 30 us. A search that ends on code 0 or 31 (an op-amp offset within half a step of
-the DAC's reach, 14.6 mV or more) takes the range trial's 3 edges more, 29, and meets 30 us only with a clock of at
-least 0.97 MHz.
+The clock bound follows from the count. On the 10 us ramp the core reports core_ok before rst_n is released, and
+valid rises 26 clock edges after rst_n, 25.3 to 25.5 us at 1 MHz: a clock up to 15% slow (0.87 MHz) still meets
+30 us. On a fast ramp, such as 1 us, the core reports core_ok only after rst_n is released, WAIT's count starts a
+cycle later and valid rises 27 edges after rst_n. 27 edges meet 30 us with a clock of at least 0.90 MHz, so a 1 us
+ramp with a 0.87 MHz clock misses 30 us. A search that ends on code 0 or 31 (an op-amp offset within half a step of
+the DAC's reach, 14.6 mV or more) takes the range trial's 3 edges more: 29 edges, which meet 30 us with a clock of
+at least 0.97 MHz, and 30 edges on a fast ramp, which meet it only at 1.0 MHz.
 
 ## Electrical characteristics
 
@@ -157,7 +161,10 @@ offset's sigma over mismatch is 0.52 mV.
 
 With both supplies on one 10 us ramp and rst_n released as vdd crosses 1.08 V, valid rises 25.3 to 25.5 us
 after that crossing and every output is within 1% of its final value 23.3 to 23.5 us after it (powerup
-bench). The outputs overshoot by about 30% while the supply is still ramping, before valid. On this power-up
+bench). The outputs overshoot by about 30% while the supply is still ramping, before valid. On this ramp, the one
+the timing is given for, valid means settled outputs. On a slower ramp the loop tracks the still rising supply with
+an input error, so the search can run and valid can rise while the supply is still ramping, with the outputs a few
+percent off their final value; they come within 1% only once the supply has stopped ramping. On this power-up
 the search starts 7 us after rst_n, and with 40 mismatch samples the offset after trim is at most 0.481 mV at ss,
 1.08 V, 85 C with wcs passives (row trim_powerup_ss_hot, the first clock edge 0.95 us after rst_n, core and op-amp
 extracted), and 0.46 mV or less at the six other crossings (20 samples, schematic, side runs; doc/crossings.md). At
