@@ -67,8 +67,8 @@ band (.noise from 10 kHz, below which the noise is slower than the search and th
 Each row's worst figure over tt, ss_cold and ff_hot, first with the reference core and the op-amp extracted from
 their layouts (Magic, C only; the configuration CI runs, `signoff run signoff/spreadtrim.toml` in the checkout of
 the DAC's steering pair and range trial, 2026-12-26, before its commit; `.ci/run` on a clean clone of fa5276d gave
-the same figures in every row but the model's, which the model bench run below gives), then on the schematic (`signoff run` of a copy of the configuration without its two [[cell]] layouts,
-at 5b5f85d, before the steering pair: not run again, so the schematic column of every trim and DAC row is of the
+the same figures in every row but the model's, which the model bench run below gives), then on the schematic
+(`signoff run` of a copy of the configuration without its two [[cell]] layouts, at 5b5f85d, before the steering pair: not run again, so the schematic column of every trim and DAC row is of the
 earlier DAC; its verdict was FAIL only for the planted fault in the drawn core, r2b_segments_of_r1, which a schematic
 run cannot show). trim_powerup_ss_hot is at the ss_hot crossing, not at the three corners; the trim_reach rows add
 an op-amp offset of -15 to +15 mV to nominal devices. With the cells drawn, the core and
@@ -258,8 +258,9 @@ clean clone of 5b5f85d with an empty HOME, nothing else running, took 3508 s (58
 tests, the layout, `signoff run signoff/spreadtrim.toml` (2050 s for its rows, the 90 trim runs and the 40
 trim_powerup runs most of it, and 1341 s for its four faults, most of it dac_cd2_on_vdd's 40 samples, which ran on
 two cores) and `signoff run signoff/spreadtrim_core.toml` (about 20 s). The clean-clone run of 47928be, before that
-fault was added, took 2220 s. With the trim_offset rows and the DAC's steering pair, `.ci/run` on a clean clone of fa5276d
-took 4531 s (75.5 min): 2728 s for the rows, 1652 s for the four faults.
+fault was added, took 2220 s. With the trim_offset rows and the DAC's steering pair, `.ci/run` on a clean clone of
+fa5276d took 4531 s (75.5 min): 2728 s for the rows, 1652 s for the four faults. The same on dda6dc9 (documents
+changed only) took 5281 s (88 min): 3391 s for the rows, 1734 s for the faults.
 
 ## Where things are
 
