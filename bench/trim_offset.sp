@@ -3,7 +3,8 @@
 * stb_analog_vos, written by bench/vos_top.sh), nominal devices, both supplies on one 10 us ramp, rst_n released
 * as vdd crosses 1.08 V, first clock edge 0.95 us later, run until 15 us after a retried search's valid.
 * Prints offset_mv = |V(vb) - V(va)| in VALID (the offset left in the core, averaged over the last 2 us, where a
-* retried search has settled too), code, t_valid_us (from vdd reaching 1.08 V) and searches (1, or 2 when the
+* retried search has settled too), code, t_valid_us and t_settle_us (the last time any output leaves 1% of its
+* final value, the mean of the run's last 1 us; both from vdd reaching 1.08 V) and searches (1, or 2 when the
 * railed-code retry ran).
 .include $ROOT/build/netlist/stb_analog_vos.spice
 
@@ -42,10 +43,11 @@ adac [hold_d trim_d eq_d srch_d c4_d c3_d c2_d c1_d c0_d valid_d] [hold trim eq 
 .csparam tcode={tstop-0.1u}
 .csparam tv1={tstop-2.5u}
 .csparam tv2={tstop-0.5u}
+.csparam tlast={tstop-1u}
 .csparam vh={vddd/2}
 .control
 shell ln -sfn $ROOT/build/rtl/stb_ctrl.vvp stb_ctrl.vvp
-save v(xdut.va) v(xdut.vb) v(valid) v(trim) v(c4) v(c3) v(c2) v(c1) v(c0)
+save v(xdut.va) v(xdut.vb) v(valid) v(trim) v(c4) v(c3) v(c2) v(c1) v(c0) i(Vm0) i(Vm1) i(Vm2) i(Vm3)
 tran 20n $&tstop
 let vid = v(xdut.vb) - v(xdut.va)
 meas tran tval when v(valid)=$&vh rise=1
@@ -54,6 +56,23 @@ let tw1 = tval*0 + $&tv1
 meas tran vt avg vid from=$&tw1 to=$&tv2
 let offset_mv = abs(vt)*1e3
 let t_valid_us = (tval - tcross)*1e6
+* outputs within 1%: every output within 1% of its final value (the mean of the last 1 us), from tcross
+meas tran f0 avg i(Vm0) from=$&tlast to=$&tstop
+meas tran f1 avg i(Vm1) from=$&tlast to=$&tstop
+meas tran f2 avg i(Vm2) from=$&tlast to=$&tstop
+meas tran f3 avg i(Vm3) from=$&tlast to=$&tstop
+let e0 = abs(i(Vm0)/f0 - 1)
+let e1 = abs(i(Vm1)/f1 - 1)
+let e2 = abs(i(Vm2)/f2 - 1)
+let e3 = abs(i(Vm3)/f3 - 1)
+let emax = e0
+let emax = emax + (e1 - emax)*(e1 gt emax)
+let emax = emax + (e2 - emax)*(e2 gt emax)
+let emax = emax + (e3 - emax)*(e3 gt emax)
+let emax = emax*(time gt tcross) + (time le tcross)
+meas tran tset when emax=0.01 fall=LAST
+* tval*0: a run where valid never rises, and so never settles, has no answer
+let t_settle_us = (tset - tcross)*1e6 + tval*0
 let cd = 16*(v(c4) gt vh) + 8*(v(c3) gt vh) + 4*(v(c2) gt vh) + 2*(v(c1) gt vh) + (v(c0) gt vh)
 meas tran code find cd at=$&tcode
 * searches: the rising edges of trim (one per search)
@@ -63,6 +82,7 @@ let rises = tr[1,ntr-1] - tr[0,ntr-2]
 let searches = mean(rises gt 0.5)*(ntr-1)
 echo "offset_mv = $&offset_mv"
 echo "t_valid_us = $&t_valid_us"
+echo "t_settle_us = $&t_settle_us"
 echo "code = $&code"
 echo "searches = $&searches"
 .endc

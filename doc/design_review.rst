@@ -221,3 +221,7 @@ Reviews of the signed-off macro
      - major
      - Steering pair on va, vb: 0.70 mV left; range trial before a retry; 15 mV still retried at 4 of 6 (pending)
      - rows trim_reach_left, trim_reach_valid, trim_reach_searches (CI)
+   * - L3. 13 to 14.5 mV, between the rows' offsets: a code high at ff_hot, retries, outputs after 30 us
+     - major
+     - Not mended: a keeper on pg fixed the codes but broke offset_after_trim; attempts recorded (pending)
+     - rows trim_near_*, trim_reach_settle (CI)

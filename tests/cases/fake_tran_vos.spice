@@ -4,7 +4,7 @@
 *   closed-loop V(vb) - V(va) = K (code - 15.5 - 0.5 srch) - VOS - vos_mv
 *   comp = NAND2(out, trim), with out high in trim mode when that value is below zero
 *   core_ok high once vdd > VON
-*   each output a constant 1 uA
+*   output 1 a first-order lag of 1 uA from the core's start (vdd > VON), time constant TAUV; the others 1 uA
 .subckt stb_analog_vos vdd vddd vss iout0 iout1 iout2 iout3 pg oa out
 + hold trim eq srch code4 code3 code2 code1 code0 comp core_ok
 Rh hold vss 1meg
@@ -28,7 +28,10 @@ Bvb vb vss V = 0.25 + K*(v(code) - 15.5 - 0.5*v(sr)) - VOS - vos_mv*1m
 Bcmp comp vss V = v(vddd)*(1 - v(tr)*(1 - u(v(vb) - v(va))))
 Bok core_ok vss V = v(vddd)*u(v(vdd) - VON)
 Bo0 vdd iout0 I = 1u
-Bo1 vdd iout1 I = 1u
+Bx1 x1i vss V = u(v(vdd) - VON)
+Rx1 x1i x1 1meg
+Cx1 x1 vss {TAUV/1meg}
+Bo1 vdd iout1 I = 1u*v(x1)
 Bo2 vdd iout2 I = 1u
 Bo3 vdd iout3 I = 1u
 .ends stb_analog_vos

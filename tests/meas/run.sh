@@ -201,19 +201,24 @@ expect trim_powerup meas_tran_b fake_tran code 12 0
 mustfail trim_powerup meas_tran_dead fake_tran offset_mv
 # trim_offset: an offset of +6.2 mV trimmed to code 9 in one search; +15.2 mV ends on code 0, which the range trial
 # keeps (valid 3 edges later, 28.95 us); +20 mV lies beyond the reach: range trial, retry, code 0 again, valid 24 edges
-# after the first search's 25.95 us; the offset left (magnitude) in VALID
+# after the first search's 25.95 us; the offset left (magnitude) in VALID; the outputs within 1% (output 1 lags
+# the stand-in core's start)
 expect trim_offset meas_vos_a fake_tran_vos code 9 0
 expect trim_offset meas_vos_a fake_tran_vos offset_mv 0.3 0.002
 expect trim_offset meas_vos_a fake_tran_vos searches 1 0
 expect trim_offset meas_vos_a fake_tran_vos t_valid_us 25.95 0.05
+expect trim_offset meas_vos_a fake_tran_vos t_settle_us 13.149 0.05
 expect trim_offset meas_vos_edge fake_tran_vos code 0 0
 expect trim_offset meas_vos_edge fake_tran_vos offset_mv 0.3 0.002
 expect trim_offset meas_vos_edge fake_tran_vos searches 1 0
 expect trim_offset meas_vos_edge fake_tran_vos t_valid_us 28.95 0.05
+expect trim_offset meas_vos_edge fake_tran_vos t_settle_us 8.543 0.05
 expect trim_offset meas_vos_rail fake_tran_vos code 0 0
 expect trim_offset meas_vos_rail fake_tran_vos offset_mv 4.5 0.002
 expect trim_offset meas_vos_rail fake_tran_vos searches 2 0
 expect trim_offset meas_vos_rail fake_tran_vos t_valid_us 49.95 0.05
+expect trim_offset meas_vos_rail fake_tran_vos t_settle_us 13.149 0.05
+mustfail trim_offset meas_tran_dead fake_tran_vos t_settle_us
 mustfail trim_offset meas_tran_dead fake_tran_vos offset_mv
 # collapse: recovery of the slowest output from the release of pg
 expect collapse meas_tran_a fake_tran t_recover_us 11.65 0.05

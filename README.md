@@ -43,7 +43,8 @@ step is 2 RS Iu. Code c puts c units on tp and 31 - c on tn; the search unit joi
 DAC's zero, and the reset state, is code 16 with srch = 1. The units copy the core's current, which in the search is
 the current that the untrimmed offset left the loop when pg was held (0.76 of it at +15 mV); a PMOS pair on the
 core's nodes va and vb, whose difference is that offset, steers two copies of the core's current into the DAC's bias
-the other way, so that offsets of -15 to +15 mV are trimmed to within a step.
+the other way, so that offsets of -15 to +15 mV are trimmed to within a step, except at ff_hot +13 and +14 mV, where
+the step in the search is still short enough to end a code high (signoff/pending).
 
 After the POR the logic waits until core_ok has been high for four cycles, holds pg (hold), and turns the op-amp
 into the comparator (trim: both inputs on va, Cc off the output). Each of the five trials takes three cycles: the
@@ -70,8 +71,10 @@ the DAC's steering pair and range trial, 2026-12-26, before its commit; `.ci/run
 the same figures in every row but the model's, which the model bench run below gives), then on the schematic
 (`signoff run` of a copy of the configuration without its two [[cell]] layouts, at 5b5f85d, before the steering pair: not run again, so the schematic column of every trim and DAC row is of the
 earlier DAC; its verdict was FAIL only for the planted fault in the drawn core, r2b_segments_of_r1, which a schematic
-run cannot show). trim_powerup_ss_hot is at the ss_hot crossing, not at the three corners; the trim_reach rows add
-an op-amp offset of -15 to +15 mV to nominal devices. With the cells drawn, the core and
+run cannot show). trim_powerup_ss_hot is at the ss_hot crossing, not at the three corners; the trim_reach and
+trim_near rows add an op-amp offset of -15 to +15 mV to nominal devices (the rows trim_reach_settle and trim_near_*
+and their figure t_settle_us came later: their figures are from `signoff sim signoff/spreadtrim.toml trim_offset` in
+the checkout of this design, 2026-12-27). With the cells drawn, the core and
 startup benches read MP's and M4's currents on replicas at the macro's nodes. Mismatch rows ran 30 fixed-seed
 samples a corner (40 for trim_powerup_ss_hot); mismatch draws follow the netlist's device order, so the samples of
 the two columns are not the same draws. The model and logic rows come from the model and from Icarus, as their names
@@ -119,6 +122,10 @@ say.
 | trim_reach_left (own: op-amp offset -15 to +15 mV, nominal) | at most 1 mV | 0.700 mV (ff_hot, -15 mV) | |
 | trim_reach_valid (own) | at most 30 us | 49.96 us (tt, ss_cold, ff_hot at +15 mV, ss_cold at -15 mV): unmet, pending | |
 | trim_reach_searches (own) | at most 1 | 2 (the same four): unmet, pending | |
+| trim_reach_settle (own: outputs within 1%) | at most 30 us | 54.83 us (ff_hot, +15 mV; the same four): unmet, pending | |
+| trim_near_left (own: 13 to 14.5 mV either side) | at most 1 mV | 1.12 mV (ff_hot, +13 mV; and +14 mV): unmet, pending | |
+| trim_near_valid (own) | at most 30 us | 49.96 us (ff_hot, +14 and +14.5 mV): unmet, pending | |
+| trim_near_settle (own) | at most 30 us | 54.58 us (ff_hot, +14.5 mV; ff_hot +14, tt and ss_cold +14.5 mV): unmet, pending | |
 | comparator_noise (own, .noise estimate) | at most 0.09 mV (three sigma) | 0.0897 mV (ff_hot) | 0.0882 mV (ff_hot) |
 | core_loop_pm (drawn core, spreadtrim_core.toml) | at least 55 deg | 70.8 deg (tt; signoff sim, extracted) | |
 
@@ -183,10 +190,11 @@ worst slack with a 5% derate, both on a hold check.
 ## Release check
 
 `signoff run --release` on each configuration, in the project's checkout at 0517bc4 beside the locked limits (so that
-the lock check compares them), 2026-12-25. It was not run again for the rows trim_powerup_ss_hot and trim_reach_*
-and the fault dac_cd2_on_vdd added since. With them, `signoff run signoff/spreadtrim.toml` ends in SIGNOFF OPEN: two
-of our own rows, trim_reach_valid and trim_reach_searches, miss at an op-amp offset of 15 mV and stand in
-signoff/pending, each with three recorded attempts in its out_of_reach. The notes that
+the lock check compares them), 2026-12-25. It was not run again for the rows trim_powerup_ss_hot, trim_reach_* and
+trim_near_* and the fault dac_cd2_on_vdd added since. With them, `signoff run signoff/spreadtrim.toml` ends in SIGNOFF
+OPEN: six of our own rows, trim_reach_valid, trim_reach_searches, trim_reach_settle and the three trim_near rows,
+miss at op-amp offsets of 13 to 15 mV and stand in signoff/pending, each with its recorded attempts in its
+out_of_reach. The notes that
 signoff prints under each check are left out here; the long N/A reasons are cut at 110 characters.
 
 ```

@@ -25,7 +25,7 @@ passives).
 | iout0 to iout3 | output | vdd | 1 uA each, cascoded PMOS sources, into 0.1 to 0.7 V |
 | clk | input | vddd | 1 MHz trim clock |
 | rst_n | input | vddd | power-on reset, active low, asynchronous; must follow vdd (see Power-up) |
-| valid | output | vddd | high once the trim is found and the loop has settled; on the 10 us ramp the outputs are then within 1% (see Power-up) |
+| valid | output | vddd | high once the trim is found and the loop has settled; on the 10 us ramp, with an op-amp offset from -15 to +5 mV, the outputs are then within 1% (see Power-up) |
 | pg | analog | vdd | mirror gate, a monitor and test pin only; leave it unconnected |
 
 ## Operating conditions
@@ -43,9 +43,10 @@ The clock bound follows from the count. On the 10 us ramp the core reports core_
 valid rises 26 clock edges after rst_n, 25.3 to 25.5 us at 1 MHz: a clock up to 15% slow (0.87 MHz) still meets
 30 us. On a fast ramp, such as 1 us, the core reports core_ok only after rst_n is released, WAIT's count starts a
 cycle later and valid rises 27 edges after rst_n. 27 edges meet 30 us with a clock of at least 0.90 MHz, so a 1 us
-ramp with a 0.87 MHz clock misses 30 us. A search that ends on code 0 or 31 (an op-amp offset within half a step of
-the DAC's reach, 14.6 mV or more) takes the range trial's 3 edges more: 29 edges, which meet 30 us with a clock of
-at least 0.97 MHz, and 30 edges on a fast ramp, which meet it only at 1.0 MHz.
+ramp with a 0.87 MHz clock misses 30 us. A search that ends on code 0 or 31 (an op-amp offset of about 14 mV or
+more: from +14 mV at ff_hot, from +14.5 mV at tt and ss_cold and at -14.5 mV at ss_cold, trim_offset bench) takes
+the range trial's 3 edges more: 29 edges, which meet 30 us with a clock of at least 0.97 MHz, and 30 edges on a
+fast ramp, which meet it only at 1.0 MHz.
 
 ## Electrical characteristics
 
@@ -69,7 +70,7 @@ samples per corner.
 | Op-amp offset before trim | 30 samples at tt | -1.25 | sigma 0.51 | 0.97 | -1.37 to 0.91, sigma 0.54 | mV |
 | Op-amp offset after trim | 90 samples | | | 0.500 | 0.475 | mV |
 | Op-amp offset after trim, rst_n released as vdd crosses 1.08 V | ss, 1.08 V, 85 C, wcs; 40 samples | | | 0.481 | 0.502 | mV |
-| Op-amp offset left after trim, an offset of -15 to +15 mV added | nominal devices, rst_n as vdd crosses 1.08 V | | | 0.700 | | mV |
+| Op-amp offset left after trim, an offset of -15, -10, -5, 5, 10 or 15 mV added | nominal devices, rst_n as vdd crosses 1.08 V | | | 0.700 | | mV |
 | Trim DAC step | 32 codes, srch 0 | 0.974 | 0.975 | 0.984 (ss_cold) | 0.974 to 0.985 | mV |
 | Trim DAC reach, smaller end | | 15.11 (tt) | 15.11 | | 15.11 | mV |
 | Reference-loop phase margin | | 70.8 (tt) | 70.8 | 72.0 | 73.7 | deg |
@@ -97,17 +98,25 @@ beside CI) four figures miss and are listed in signoff/pending with the design a
 The absolute current follows the rppd sheet resistance and the diodes' VGS. The later revision's absolute trim
 against an off-chip resistor is meant to take that out.
 
-Two of our own rows miss at the three corners, both on an op-amp offset of 15 mV (29 times the untrimmed offset's
-sigma), and are listed in signoff/pending with three design attempts each (trim_offset bench, core and op-amp
-extracted):
+Six of our own rows miss at the three corners, all on an op-amp offset of 13 to 15 mV (25 to 29 times the untrimmed
+offset's sigma), and are listed in signoff/pending with the design attempts made on them (trim_offset bench, core
+and op-amp extracted):
 
 | Figure | Case | Value | Limit |
 |---|---|---|---|
 | Valid, from vdd reaching 1.08 V (trim_reach_valid) | +15 mV at tt, ss_cold, ff_hot; -15 mV at ss_cold | 49.96 us | 30 us |
 | Searches (trim_reach_searches) | the same four | 2 | 1 |
+| Outputs within 1%, from vdd reaching 1.08 V (trim_reach_settle) | the same four | 49.73 to 54.83 us | 30 us |
+| Offset left (trim_near_left) | ff_hot +13 and +14 mV | 1.12, 1.07 mV | 1 mV |
+| Valid (trim_near_valid) | ff_hot +14 and +14.5 mV | 49.96 us | 30 us |
+| Outputs within 1% (trim_near_settle) | ff_hot +14 and +14.5 mV; tt and ss_cold +14.5 mV | 54.34, 54.58; 32.00, 32.80 us | 30 us |
 
-The code is right in each (0.01 to 0.31 mV left): the range trial takes the offset for one beyond the DAC's reach,
-because at 15 mV the held step is still a few % short of the run step, and the search runs again.
+In the search the DAC's units take their current from the held mirror gate, which carries the current that the
+untrimmed offset left the loop, and the steering pair leaves the step a few % short at large positive offsets. At
+ff_hot that is more than half a step over 13 steps, so from +13 mV the search ends a code high; where it ends on
+code 31 or 0 the range trial takes the offset for one beyond the DAC's reach and the search runs again (at 15 mV to
+the right code, 0.01 to 0.31 mV left); and at tt and ss_cold +14.5 mV the range trial's 3 cycles leave the outputs
+settling past 30 us.
 
 ## Trim sequence
 
@@ -148,21 +157,26 @@ searched once more from the reset state; it ends on the same code, and valid the
 supply (logic bench, from the model).
 
 The trim's reach as measured: the DAC reaches 15.1 mV or more on either side at zero offset (dac bench). In the
-search its units take their current from the held mirror gate, which the untrimmed offset moves by about 1.4% per mV;
-a pair on the core's nodes va and vb steers the DAC's bias against that. With an offset of -15 to +15 mV in series
-with the op-amp's input (nominal devices, 10 us ramp), the offset left in VALID is at most 0.70 mV at the three
-corners (trim_offset bench, core and op-amp extracted). From -10 to +10 mV valid rises 25.96 us after the supply
-reaches 1.08 V. An offset of 15 mV ends on code 31 or 0; where the held step is still a few % short there, the
-range trial finds the offset beyond the reach and the search runs again, to the same code: valid then rises 49.96 us
-after the supply (tt, ss_cold and ff_hot at +15 mV, ss_cold at -15 mV; 28.96 us at tt -15 mV). The untrimmed
-offset's sigma over mismatch is 0.52 mV.
+search its units take their current from the held mirror gate, which the untrimmed offset moves by about 1.4% per
+mV; a pair on the core's nodes va and vb steers the DAC's bias against that. With an offset of -15 to +15 mV in
+series with the op-amp's input (nominal devices, 10 us ramp), the offset left in VALID is at most 0.70 mV at the
+three corners for -15, -10, -5, 5, 10 and 15 mV, and at most 0.82 mV from 13 to 14.5 mV either side except at ff_hot
++13 and +14 mV, where the search ends a code high (1.12 and 1.07 mV; trim_offset bench, core and op-amp extracted).
+From -14 to +13.5 mV valid rises 25.96 us after the supply reaches 1.08 V. An offset that ends on code 31 or 0 (from
+about 14 mV) takes the range trial; where the held step is a few % short there, the trial finds the offset beyond
+the reach and the search runs again: valid then rises 49.96 us after the supply (tt, ss_cold and ff_hot at +15 mV,
+ss_cold at -15 mV, ff_hot at +14 and +14.5 mV; 28.96 us at tt -15 mV, ss_cold -14.5 mV and tt and ss_cold +14.5 mV).
+The untrimmed offset's sigma over mismatch is 0.52 mV.
 
 ## Power-up, stall and supply order
 
 With both supplies on one 10 us ramp and rst_n released as vdd crosses 1.08 V, valid rises 25.3 to 25.5 us
 after that crossing and every output is within 1% of its final value 23.3 to 23.5 us after it (powerup
 bench). The outputs overshoot by about 30% while the supply is still ramping, before valid. On this ramp, the one
-the timing is given for, valid means settled outputs. On a slower ramp the loop tracks the still rising supply with
+the timing is given for, valid means settled outputs for an op-amp offset from -15 to +5 mV (trim_offset runs at
+-15, -14.5, -14, -13, -10, -5 and +5 mV). From +10 mV the held current is about 14% or more low, and the outputs come
+within 1% 1.5 to 3.9 us after valid, and past 30 us where the search ends on code 31 (see the unmet figures). On a
+slower ramp the loop tracks the still rising supply with
 an input error, so the search can run and valid can rise while the supply is still ramping, with the outputs a few
 percent off their final value; they come within 1% only once the supply has stopped ramping. On this power-up
 the search starts 7 us after rst_n, and with 40 mismatch samples the offset after trim is at most 0.481 mV at ss,

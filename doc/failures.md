@@ -97,12 +97,12 @@ project's own benches and measurements, found by their tests (tests/meas/run.sh)
   dac bench (zero offset) and the model (bit weights that do not depend on the held bias) could not show it. Fix: a
   PMOS pair on va and vb (MXB, MXA, 40u : 90u, L 2u, 15 and 6.7 kohm in their sources) steers two copies of the core's
   current into the bias, so that the units' current in the search follows v the other way; the PTAT copy halved and
-  MXA's width keep the LSB where it was (0.975 / 0.984 / 0.977 mV): at most 0.70 mV left from -15 to +15 mV at the
-  three corners. Three cuts before it (whole power-ups, schematic, side runs): the pair balanced on one copy, 1.05 mV at
-  ff_hot -15 mV, since its gain 1/(2 n Ut) falls hot while the loop's sensitivity to v rises (1.29 to 1.50 %/mV,
-  ss_cold to ff_hot); 1 : 3 on two copies with the whole PTAT copy (L 1u), 0.76 mV, but the LSB 1.020 mV at ff_hot (the
-  PTAT share doubled); 1 : 9 on two copies beside a quarter copy and no PTAT copy, 0.78 mV, but the LSB near 1.026 mV at
-  ss_cold (from the units' current).
+  MXA's width keep the LSB where it was (0.975 / 0.984 / 0.977 mV): at most 0.70 mV left at -15, -10, -5, 5, 10 and 15
+  mV at the three corners (not between them: the note below). Three cuts before it (whole power-ups, schematic, side
+  runs): the pair balanced on one copy, 1.05 mV at ff_hot -15 mV, since its gain 1/(2 n Ut) falls hot while the loop's
+  sensitivity to v rises (1.29 to 1.50 %/mV, ss_cold to ff_hot); 1 : 3 on two copies with the whole PTAT copy (L 1u),
+  0.76 mV, but the LSB 1.020 mV at ff_hot (the PTAT share doubled); 1 : 9 on two copies beside a quarter copy and no
+  PTAT copy, 0.78 mV, but the LSB near 1.026 mV at ss_cold (from the units' current).
 - **A PMOS pair device of 40u in one finger carried almost nothing** (the first cut above): the kit's model reads a
   single finger wider than about 10 um wrong (side runs at tt: PMOS 40u/1u one finger 0.17 uA where 10u carries
   2.0 uA at the same bias; NMOS 24u/6u one finger 16.7 uA against 10.8 uA in four fingers of 6u). Fix: the pair in
@@ -148,6 +148,23 @@ project's own benches and measurements, found by their tests (tests/meas/run.sh)
   of the run step there, so the trial takes 15 mV for beyond the reach at tt, ss_cold and ff_hot +15 mV and ss_cold
   -15 mV (valid 49.96 us, the right code after the retry); tt -15 mV keeps its code (28.96 us). Listed in
   signoff/pending (trim_reach_valid, trim_reach_searches), three attempts in the rows' out_of_reach.
+- **Between the rows' offsets, +13 to +14.5 mV ended a code high at ff_hot, were retried, or settled after 30 us**
+  (trim_offset at 13 to 14.5 mV either side, which the rows at -15, -10, -5, 5, 10 and 15 mV did not sample; core and
+  op-amp extracted): at ff_hot code 30 for 29 at +13 mV (1.12 mV left) and 31 for 30 at +14 mV, which the range trial
+  then took for beyond the reach (valid 49.96 us); at tt and ss_cold +14.5 mV code 31 and the range trial put the
+  outputs within 1% at 32.0 and 32.8 us; from +10 mV the outputs came within 1% 1.5 to 3.9 us after valid. Cause: the
+  held gate carries the current that the untrimmed offset left the closed loop (a fifth low at +15 mV); the steering
+  pair leaves the held step a few % short at large positive offsets, more than half a step over 13 steps at ff_hot,
+  and after CLOSE the loop still has to bring the current back. Fix: none kept (signoff/pending: trim_near_left,
+  trim_near_valid, trim_near_settle, trim_reach_settle; the attempts in doc/attempts/keeper_*.md). A keeper on pg, an
+  OTA from vb - va that pulls the held gate to the core's balance while trim = 1, put every code within a step with
+  one search, but it upset the search of small offsets (9 of 56 trim samples over 0.6 mV, ended on the wrong side of
+  the DAC's zero; its turn-on at the first trial is the likely cause, not run down), and after a railed search the
+  op-amp's Cc, which keeps the hold's gate, pulled pg back at CLOSE (outputs at 30.0 to 32.2 us). Refreshing Cc to pg
+  in each eq left out 6 to 17 mV below pg at CLOSE, since x sits below y in run mode. Along the way: a five-transistor
+  keeper could not reach pg (its output lies below its pair's sources, 0.70 V at ff_hot against pg near 0.9 V) and
+  latched the core at twice its current; a symmetric keeper's 8u/10u output devices in one finger sank 0.42 uA at
+  balance, where 2u fingers gave -0.57 mV of offset (the kit's model and wide single fingers, above).
 - **With the DAC's steering pair, valid came back 4 us later after a collapse** (collapse bench: 22.50 / 23.50 us at
   tt / ss_cold against 18.50 / 19.50 before; ff_hot 18.32 as before): core_ok falls once more 2.7 us after it rose
   (tt, a run of the bench's deck with core_ok saved), so SETTLE's 16 cycles begin again. The outputs are back within
