@@ -268,7 +268,9 @@ trim_powerup runs most of it, and 1341 s for its four faults, most of it dac_cd2
 two cores) and `signoff run signoff/spreadtrim_core.toml` (about 20 s). The clean-clone run of 47928be, before that
 fault was added, took 2220 s. With the trim_offset rows and the DAC's steering pair, `.ci/run` on a clean clone of
 fa5276d took 4531 s (75.5 min): 2728 s for the rows, 1652 s for the four faults. The same on dda6dc9 (documents
-changed only) took 5281 s (88 min): 3391 s for the rows, 1734 s for the faults.
+changed only) took 5281 s (88 min): 3391 s for the rows, 1734 s for the faults. With the trim_near and
+trim_reach_settle rows (21 more trim_offset runs), the clean clone of 462cbc5 took 7124 s (119 min): 4571 s for the
+rows, 2382 s for the faults; its figures for those rows are the ones above.
 
 ## Where things are
 
