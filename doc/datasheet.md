@@ -40,13 +40,13 @@ passives).
 | Output voltage (each iout, at vdd = 1.08 V) | 0.1 | | 0.7 | V |
 
 The clock bound follows from the count. On the 10 us ramp the core reports core_ok before rst_n is released, and
-valid rises 26 clock edges after rst_n, 25.3 to 25.5 us at 1 MHz: a clock up to 15% slow (0.87 MHz) still meets
-30 us. On a fast ramp, such as 1 us, the core reports core_ok only after rst_n is released, WAIT's count starts a
-cycle later and valid rises 27 edges after rst_n. 27 edges meet 30 us with a clock of at least 0.90 MHz, so a 1 us
-ramp with a 0.87 MHz clock misses 30 us. A search that ends on code 0 or 31 (an op-amp offset of about 14 mV or
-more: from +14 mV at ff_hot, from +14.5 mV at tt and ss_cold and at -14.5 mV at ss_cold, trim_offset bench) takes
-the range trial's 3 edges more: 29 edges, which meet 30 us with a clock of at least 0.97 MHz, and 30 edges on a
-fast ramp, which meet it only at 1.0 MHz.
+valid rises 26 clock edges after rst_n, 25.3 to 25.5 us at 1 MHz: a clock up to 15% slow (0.87 MHz) still meets 30
+us. On a fast ramp, such as 1 us, the core reports core_ok only after rst_n is released, WAIT's count starts a cycle
+later and valid rises 27 edges after rst_n. 27 edges meet 30 us with a clock of at least 0.90 MHz, so a 1 us ramp
+with a 0.87 MHz clock misses 30 us. A search that ends on code 0 or 31 (an op-amp offset of about 14 mV or more:
+from +14 mV at ff_hot, from +14.5 mV at tt and ss_cold and at -14.5 mV at ss_cold; trim_offset bench in the
+clean-clone CI of 462cbc5) takes the range trial's 3 edges more: 29 edges, which meet 30 us with a clock of at least
+0.97 MHz, and 30 edges on a fast ramp, which meet it only at 1.0 MHz.
 
 ## Electrical characteristics
 
@@ -100,7 +100,7 @@ against an off-chip resistor is meant to take that out.
 
 Six of our own rows miss at the three corners, all on an op-amp offset of 13 to 15 mV (25 to 29 times the untrimmed
 offset's sigma), and are listed in signoff/pending with the design attempts made on them (trim_offset bench, core
-and op-amp extracted):
+and op-amp extracted, clean-clone CI of 462cbc5):
 
 | Figure | Case | Value | Limit |
 |---|---|---|---|
@@ -161,29 +161,28 @@ search its units take their current from the held mirror gate, which the untrimm
 mV; a pair on the core's nodes va and vb steers the DAC's bias against that. With an offset of -15 to +15 mV in
 series with the op-amp's input (nominal devices, 10 us ramp), the offset left in VALID is at most 0.70 mV at the
 three corners for -15, -10, -5, 5, 10 and 15 mV, and at most 0.82 mV from 13 to 14.5 mV either side except at ff_hot
-+13 and +14 mV, where the search ends a code high (1.12 and 1.07 mV; trim_offset bench, core and op-amp extracted).
-From -14 to +13.5 mV valid rises 25.96 us after the supply reaches 1.08 V. An offset that ends on code 31 or 0 (from
-about 14 mV) takes the range trial; where the held step is a few % short there, the trial finds the offset beyond
-the reach and the search runs again: valid then rises 49.96 us after the supply (tt, ss_cold and ff_hot at +15 mV,
-ss_cold at -15 mV, ff_hot at +14 and +14.5 mV; 28.96 us at tt -15 mV, ss_cold -14.5 mV and tt and ss_cold +14.5 mV).
-The untrimmed offset's sigma over mismatch is 0.52 mV.
++13 and +14 mV, where the search ends a code high (1.12 and 1.07 mV; trim_offset bench, core and op-amp extracted,
+CI of 462cbc5). From -14 to +13.5 mV valid rises 25.96 us after the supply reaches 1.08 V. An offset that ends on
+code 31 or 0 (from about 14 mV) takes the range trial; where the held step is a few % short there, the trial finds
+the offset beyond the reach and the search runs again: valid then rises 49.96 us after the supply (tt, ss_cold and
+ff_hot at +15 mV, ss_cold at -15 mV, ff_hot at +14 and +14.5 mV; 28.96 us at tt -15 mV, ss_cold -14.5 mV and tt and
+ss_cold +14.5 mV). The untrimmed offset's sigma over mismatch is 0.52 mV.
 
 ## Power-up, stall and supply order
 
 With both supplies on one 10 us ramp and rst_n released as vdd crosses 1.08 V, valid rises 25.3 to 25.5 us
 after that crossing and every output is within 1% of its final value 23.3 to 23.5 us after it (powerup
 bench). The outputs overshoot by about 30% while the supply is still ramping, before valid. On this ramp, the one
-the timing is given for, valid means settled outputs for an op-amp offset from -15 to +5 mV (trim_offset runs at
--15, -14.5, -14, -13, -10, -5 and +5 mV). From +10 mV the held current is about 14% or more low, and the outputs come
-within 1% 1.5 to 3.9 us after valid, and past 30 us where the search ends on code 31 (see the unmet figures). On a
-slower ramp the loop tracks the still rising supply with
-an input error, so the search can run and valid can rise while the supply is still ramping, with the outputs a few
-percent off their final value; they come within 1% only once the supply has stopped ramping. On this power-up
-the search starts 7 us after rst_n, and with 40 mismatch samples the offset after trim is at most 0.481 mV at ss,
-1.08 V, 85 C with wcs passives (row trim_powerup_ss_hot, the first clock edge 0.95 us after rst_n, core and op-amp
-extracted), and 0.46 mV or less at the six other crossings (20 samples, schematic, side runs; doc/crossings.md). At
-tt / ss_cold / ff_hot, side runs made before the DAC's steering pair, and not run again, gave 0.481 / 0.441 / 0.447 mV
-(40 samples, extracted).
+the timing is given for, valid means settled outputs for an op-amp offset from -15 to +5 mV (trim_offset in the CI
+of 462cbc5, extracted, at -15, -14.5, -14, -13, -10, -5 and +5 mV). From +10 mV the held current is about 14% or
+more low, and the outputs come within 1% 1.5 to 3.9 us after valid, and past 30 us where the search ends on code 31
+(see the unmet figures). On a slower ramp the loop tracks the still rising supply with an input error, so the search
+can run and valid can rise while the supply is still ramping, with the outputs a few percent off their final value;
+they come within 1% only once the supply has stopped ramping. On this power-up the search starts 7 us after rst_n,
+and with 40 mismatch samples the offset after trim is at most 0.481 mV at ss, 1.08 V, 85 C with wcs passives (row
+trim_powerup_ss_hot, the first clock edge 0.95 us after rst_n, core and op-amp extracted), and 0.46 mV or less at
+the six other crossings (20 samples, schematic, side runs; doc/crossings.md). At tt / ss_cold / ff_hot, side runs
+made before the DAC's steering pair, and not run again, gave 0.481 / 0.441 / 0.447 mV (40 samples, extracted).
 
 ![power-up at typical](plots/powerup.png)
 

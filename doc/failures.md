@@ -149,13 +149,14 @@ project's own benches and measurements, found by their tests (tests/meas/run.sh)
   -15 mV (valid 49.96 us, the right code after the retry); tt -15 mV keeps its code (28.96 us). Listed in
   signoff/pending (trim_reach_valid, trim_reach_searches), three attempts in the rows' out_of_reach.
 - **Between the rows' offsets, +13 to +14.5 mV ended a code high at ff_hot, were retried, or settled after 30 us**
-  (trim_offset at 13 to 14.5 mV either side, which the rows at -15, -10, -5, 5, 10 and 15 mV did not sample; core and
-  op-amp extracted): at ff_hot code 30 for 29 at +13 mV (1.12 mV left) and 31 for 30 at +14 mV, which the range trial
-  then took for beyond the reach (valid 49.96 us); at tt and ss_cold +14.5 mV code 31 and the range trial put the
-  outputs within 1% at 32.0 and 32.8 us; from +10 mV the outputs came within 1% 1.5 to 3.9 us after valid. Cause: the
-  held gate carries the current that the untrimmed offset left the closed loop (a fifth low at +15 mV); the steering
-  pair leaves the held step a few % short at large positive offsets, more than half a step over 13 steps at ff_hot,
-  and after CLOSE the loop still has to bring the current back. Fix: none kept (signoff/pending: trim_near_left,
+  (trim_offset at 13 to 14.5 mV either side in a signoff sim run, 2026-12-27, the same in the CI of 462cbc5, which the
+  rows at -15, -10, -5, 5, 10 and 15 mV did not sample; core and op-amp extracted): at ff_hot code 30 for 29 at +13 mV
+  (1.12 mV left) and 31 for 30 at +14 mV, which the range trial then took for beyond the reach (valid 49.96 us); at tt
+  and ss_cold +14.5 mV code 31 and the range trial put the outputs within 1% at 32.0 and 32.8 us; from +10 mV the
+  outputs came within 1% 1.5 to 3.9 us after valid. Cause: the held gate carries the current that the untrimmed offset
+  left the closed loop (a fifth low at +15 mV); the steering pair leaves the held step a few % short at large positive
+  offsets, more than half a step over 13 steps at ff_hot, and after CLOSE the loop still has to bring the current
+  back. Fix: none kept (side runs, 2026-12-27, each run named in its record; signoff/pending: trim_near_left,
   trim_near_valid, trim_near_settle, trim_reach_settle; the attempts in doc/attempts/keeper_*.md). A keeper on pg, an
   OTA from vb - va that pulls the held gate to the core's balance while trim = 1, put every code within a step with
   one search, but it upset the search of small offsets (9 of 56 trim samples over 0.6 mV, ended on the wrong side of
